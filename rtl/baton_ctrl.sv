@@ -106,19 +106,20 @@ module baton_ctrl (
     assign next_low    = keep ? sum : low_r;
     assign next_high   = keep ? high_r : sum;
 
-    // Pick between the bracketing codes, ties to the upper one
+    // Pick between the bracketing codes, ties to the upper one. Code 0 is
+    // never estimated and counts as R(5) = -1, so code 1 wins unless R(5)
+    // there is +3 or more.
+    logic signed [7:0] bracket_low;
+
+    assign bracket_low = (next_prefix == 5'd0) ? -8'sd1 : next_low;
+
     always_comb begin
-        result_oor = 1'b0;
-        if (next_prefix == 5'd0) begin
-            result     = 5'd0;
-            result_oor = next_high > 0;
-        end else if (next_prefix == 5'd31) begin
+        if (next_prefix == 5'd31) begin
             result     = 5'd31;
             result_oor = 1'b1;
-        end else if (next_high + next_low <= 0) begin
-            result = next_prefix + 5'd1;
         end else begin
-            result = next_prefix;
+            result     = (next_high + bracket_low <= 0) ? next_prefix + 5'd1 : next_prefix;
+            result_oor = result == 5'd0;
         end
     end
 

@@ -233,7 +233,9 @@ module tb_baton_ctrl;
         for (int c = 0; c < 32; c++) scripted[0][c] = -5;
         calibrate(0, 31, 1, "R < 0 everywhere gives 31 and oor");
         set_step(0, 0, -9, -1, 1, 9);
-        calibrate(0, 0, 1, "step at code 0 gives 0 and oor");
+        calibrate(0, 1, 0, "R(5) = +1 at code 1 gives 1, code 0 counts as -1");
+        set_step(0, 0, -9, -1, 3, 9);
+        calibrate(0, 0, 1, "R(5) = +3 at code 1 gives 0 and oor");
         set_step(0, 1, -9, -1, 1, 9);
         calibrate(0, 2, 0, "step at code 1 gives 2");
         set_step(0, 30, -9, -1, 1, 9);
@@ -248,6 +250,12 @@ module tb_baton_ctrl;
         for (int c = 0; c < 32; c++) scripted[0][c] = -5;
         set_step(1, 27, -9, -1, 1, 9);
         calibrate(1, 30, 1, "chop high, searches 31 (oor) and 28");
+        set_step(0, 0, -9, -1, 1, 9);
+        set_step(1, 0, -9, -1, 1, 9);
+        calibrate(1, 1, 0, "chop high, R(5) = +1 at code 1 in both searches gives 1");
+        set_step(0, 0, -9, -1, 3, 9);
+        set_step(1, 0, -9, -1, 3, 9);
+        calibrate(1, 0, 1, "chop high, R(5) = +3 at code 1 in both searches gives 0 and oor");
 
         // Restart by start during a calibration
         set_step(0, 12, -9, -1, 1, 9);

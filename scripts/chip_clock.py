@@ -208,14 +208,17 @@ def crossing(chips, ugf=None, low=10.0e6, high=11.8e6, steps=181):
 # Search and result rules of the RTL
 
 def search_result(code, low_r, high_r, tie):
-    """Pick between the bracketing codes after one five-estimate search."""
-    if code == 0:
-        return 0, high_r > 0
+    """Pick between the bracketing codes after one five-estimate search.
+
+    Code 0 is never estimated and counts as R(5) = -1.
+    """
     if code == 31:
         return 31, True
+    if code == 0:
+        low_r = -1
     if abs(high_r) < abs(low_r) or (abs(high_r) == abs(low_r) and tie == "upper"):
         return code + 1, False
-    return code, False
+    return code, code == 0
 
 
 def combine(first, second, rounding):
@@ -357,16 +360,17 @@ def check_period(chips):
 def choose_clock(rc, centre, ugf, chips, span=0.05, steps=201):
     """Chip clock with the least worst cutoff error over rc, for each tie rule.
 
-    Results flagged oor are left out, because ties to the upper code leave
-    code 1 unchosen at the high end wherever code 0 stands unestimated.
+    Searches that end below code 1 are left out, because code 0 is never
+    estimated and their result rests on its assumed R(5) = -1, so the clock
+    cannot centre their error.
     """
     grid = centre * np.linspace(1 - span, 1 + span, steps)
     best = {"upper": [], "lower": []}
     for index, chip_hz in enumerate(grid):
         outcome = calibrate(rc, chip_hz, "low", chips=chips, ugf=ugf, record=True)
         for tie in best:
-            codes, flags = tie_codes(outcome, tie)
-            best[tie].append(np.abs(cutoff_error(rc, codes, ugf))[~flags].max())
+            codes, bottom = tie_codes(outcome, tie)
+            best[tie].append(np.abs(cutoff_error(rc, codes, ugf))[~bottom].max())
         if index % 40 == 0:
             report("  clock %.4f MHz: worst %.2f %% with ties upper, %.2f %% with ties lower"
                    % (chip_hz / 1e6, best["upper"][-1], best["lower"][-1]))
@@ -379,7 +383,10 @@ def choose_clock(rc, centre, ugf, chips, span=0.05, steps=201):
 
 
 def tie_codes(outcome, tie):
-    """Re-apply a tie rule to a recorded chop-low calibration."""
+    """Re-apply a tie rule to a recorded chop-low calibration.
+
+    Returns the codes and a flag for each search that ended below code 1.
+    """
     trials = [h[0] for h in outcome["history"]]
     totals = [h[1] for h in outcome["history"]]
     codes = []
@@ -390,7 +397,7 @@ def tie_codes(outcome, tie):
                 prefix, low_r = trial[i], total[i]
             else:
                 high_r = total[i]
-        codes.append(search_result(prefix, low_r, high_r, tie))
+        codes.append((search_result(prefix, low_r, high_r, tie)[0], prefix == 0))
     return np.array([c[0] for c in codes]), np.array([c[1] for c in codes])
 
 

@@ -89,7 +89,9 @@ def test_bracket_rule_unequal_both_orders():
 
 
 def test_range_ends():
-    assert model.search_result(0, 0, 1, "upper") == (0, True)
+    assert model.search_result(0, 0, 1, "upper") == (1, False)
+    assert model.search_result(0, 0, 3, "upper") == (0, True)
+    assert model.search_result(0, 0, 5, "upper") == (0, True)
     assert model.search_result(31, -1, 0, "upper") == (31, True)
 
 
