@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists check-netlists rtl logic chip-clock cases cal bench plots test pytest signoff clean
+.PHONY: all netlists check-netlists rtl logic chip-clock cases cal bench crossings cap-corners plots test pytest signoff clean
 
 all: netlists rtl
 
@@ -49,6 +49,22 @@ bench: rtl
 cal: rtl
 	signoff sim signoff/baton_tune.toml cal --corner tt --samples 0
 
+# every bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_low_rc ff_hot_high_rc ss_hot_high_rc_lv ff_hot_high_rc_lv
+CROSSING_BENCHES ?= cal ac loop recover thd noise
+JOBS ?= 2
+crossings: rtl
+	mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  echo "crossing $$corner"; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    -j $(JOBS) --out build/crossings/$$corner | tee build/crossings/$$corner.log; \
+	done
+
+# ac bench with only the MIM capacitors at their corners
+cap-corners:
+	bash scripts/cap_corners.sh
+
 # plots of a cal run, for example make plots RUN=build/signoff/baton_tune/... LABEL="tt, run of ..."
 plots:
 	$(PYTHON) scripts/plot_cal.py $(RUN) --label "$(LABEL)" --out doc
@@ -66,3 +82,8 @@ test: check-netlists pytest signoff
 
 clean:
 	rm -rf build
+
+# drawn biquad2 core, written to build/gds/biquad2.gds
+.PHONY: layout
+layout:
+	$(PYTHON) layout/biquad2.py

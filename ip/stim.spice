@@ -3,15 +3,17 @@
 .subckt stim inp inn sp sn xp xn chip busy clk vdd vss
 
 * retime chip on the strobe edge
-xretime clk chip vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
-xqinv q vss vss vdd vdd qb sky130_fd_sc_hd__inv_1
+xretime clk chip vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_2
+xqinv q vss vss vdd vdd qb sky130_fd_sc_hd__inv_2
 xbusyinv busy vss vss vdd vdd busyb sky130_fd_sc_hd__inv_2
 
 * level selects, both low unless busy
-xhighnand q busy vss vss vdd vdd highb sky130_fd_sc_hd__nand2_1
-xlownand qb busy vss vss vdd vdd lowb sky130_fd_sc_hd__nand2_1
-xhighinv highb vss vss vdd vdd high sky130_fd_sc_hd__inv_1
-xlowinv lowb vss vss vdd vdd low sky130_fd_sc_hd__inv_1
+* nand2_4 drives the two 20 um pfet gates of each select, about 0.15 pF, so the
+* stimulus switches within 1 ns of the strobe at ss_cold
+xhighnand q busy vss vss vdd vdd highb sky130_fd_sc_hd__nand2_4
+xlownand qb busy vss vss vdd vdd lowb sky130_fd_sc_hd__nand2_4
+xhighinv highb vss vss vdd vdd high sky130_fd_sc_hd__inv_2
+xlowinv lowb vss vss vdd vdd low sky130_fd_sc_hd__inv_2
 
 * signal input mux, open while busy
 * 40 um lvt pair: about 60 Ohm at tt, 160 Ohm at ss_cold, against 20 kOhm of R1

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""biquad2 drawn against its schematic.
+
+Runs benches/core_shape.inc on the netlist that signoff supplies, with a copy
+of the schematic of biquad2 renamed beside it, and prints the figures.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class ShapeError(Exception):
+    pass
+
+
+def renamed(text, old, new):
+    """The subcircuit old of a SPICE text, renamed to new."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"\.subckt\s+{re.escape(old)}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise ShapeError(f"expected one subcircuit {old}")
+    first = starts[0]
+    for index in range(first + 1, len(lines)):
+        if re.match(r"\.subckt\s", lines[index], re.IGNORECASE):
+            break
+        if re.match(r"\.ends\b", lines[index], re.IGNORECASE):
+            lines[first] = re.sub(rf"^(\.subckt\s+){re.escape(old)}", rf"\g<1>{new}", lines[first],
+                                  flags=re.IGNORECASE)
+            lines[index] = f".ends {new}"
+            return "\n".join(lines) + "\n"
+    raise ShapeError(f"subcircuit {old} has no .ends")
+
+
+def figures(log):
+    """The name = value lines of an ngspice log, as floats."""
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ShapeError(f"garbled figure: {line.strip()}") from None
+    return values
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"core_shape: {missing} is not set", file=sys.stderr)
+        return 1
+    try:
+        if not re.search(r"^\.subckt\s+biquad2\s", pathlib.Path(netlist).read_text(), re.I | re.M):
+            raise ShapeError("the supplied netlist holds no biquad2")
+        schematic = renamed((ROOT / "ip" / "biquad2.spice").read_text(), "biquad2", "biquad2_schematic")
+    except (OSError, ShapeError) as error:
+        print(f"core_shape: {error}", file=sys.stderr)
+        return 1
+
+    # Write the deck beside the renamed schematic
+    (folder / "biquad2_schematic.spice").write_text(schematic)
+    deck = folder / "core_shape.sp"
+    bench = (ROOT / "benches" / "core_shape.inc").read_text().replace("$ROOT", str(ROOT))
+    deck.write_text("biquad2 drawn against its schematic\n"
+                    f".include {header}\n.include {netlist}\n"
+                    f".include {folder / 'biquad2_schematic.spice'}\n"
+                    f"{bench}.end\n")
+    print(f"running {deck}", file=sys.stderr)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "core_shape.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "error" in run.stderr.lower():
+        print(f"core_shape: ngspice failed, see {folder / 'core_shape.log'}", file=sys.stderr)
+        return 1
+    try:
+        values = figures(run.stdout)
+        if len([name for name in values if name.startswith("f0_shift_pct_code")]) != 3:
+            raise ShapeError("ngspice printed fewer than three f0 shifts")
+    except ShapeError as error:
+        print(f"core_shape: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+"""Tests of the biquad2 shape bench script."""
+
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("core_shape", ROOT / "scripts" / "core_shape.py")
+shape = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(shape)
+
+CELLS = """* two cells
+.subckt biquad2 a b
+r1 a b 1k
+.ends biquad2
+.subckt biquad2x a b
+r1 a b 2k
+.ends
+"""
+
+
+def test_rename_touches_only_the_named_cell():
+    text = shape.renamed(CELLS, "biquad2", "biquad2_schematic")
+    assert ".subckt biquad2_schematic a b" in text
+    assert ".ends biquad2_schematic" in text
+    assert ".subckt biquad2x a b" in text
+    assert text.count(".ends biquad2_schematic") == 1
+
+
+def test_rename_of_the_real_schematic():
+    text = shape.renamed((ROOT / "ip" / "biquad2.spice").read_text(), "biquad2", "biquad2_schematic")
+    assert ".subckt biquad2_schematic inp inn" in text
+    assert ".subckt biquad2 " not in text
+
+
+def test_rename_of_a_missing_cell_fails():
+    with pytest.raises(shape.ShapeError):
+        shape.renamed(CELLS, "biquad1", "other")
+
+
+def test_figures_read_names_and_values():
+    values = shape.figures("noise\nf0_shift_pct_code13 = -0.125\nq_drawn_code0 = 1.35\n")
+    assert values == {"f0_shift_pct_code13": -0.125, "q_drawn_code0": 1.35}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(shape.ShapeError):
+        shape.figures("f0_shift_pct_code13 = nan%\n")
+
+
+def test_unclosed_cell_fails():
+    with pytest.raises(shape.ShapeError):
+        shape.renamed(".subckt biquad2 a b\nr1 a b 1k\n.subckt other a\n.ends\n", "biquad2", "new")
