@@ -35,9 +35,10 @@ xcbn x1n g7n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Miller compensation
 * 2.1 pF sets the loop crossover near 130 MHz, the 170 Ohm nulling resistor
-* cancels the right-half-plane zero
-xrzp x1p czp vss sky130_fd_pr__res_high_po w=2.85 l=0.5
-xrzn x1n czn vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+* cancels the right-half-plane zero. It is 0.51 um long, because Magic's rules
+* take 0.08 um off each end of a poly resistor and need 0.35 um of body.
+xrzp x1p czp vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+xrzn x1n czn vss sky130_fd_pr__res_high_po w=2.85 l=0.51
 xccp czp outp sky130_fd_pr__cap_mim_m3_1 w=32.4 l=32.4
 xccn czn outn sky130_fd_pr__cap_mim_m3_1 w=32.4 l=32.4
 
