@@ -131,3 +131,92 @@ ss_cold and 212.8 uV at ff_hot (noise bench, schematic, signoff run of
 2026-12-21), so the amplifiers add about 5 uV. The row cannot be met without
 lower resistances and larger capacitors, which the specification fixes, and it
 stays open with its figures.
+
+Calibration at the hot crossing ends at code 0
+----------------------------------------------
+
+At 85 C with high R and C at 1.62 V (ss process), the cal bench on the
+first-cut controller ended at code 0 with ``oor``, +5.60 %, because R(5) was
++1 at codes 1 and 2 and a search that ends below code 1 returned code 0. Code 0
+is never estimated, so it now counts as R(5) = -1 and the usual bracket rule
+returns code 1 unless R(5) there is +3 or more. The same cal run then ends at
+code 1, +2.05 % (cal bench, schematic, ``signoff sim ... cal --corner ss_cold
+--at temp=85``). The row ``cal_hot_crossing`` keeps this case.
+
+Chip clock after the code-0 rule
+--------------------------------
+
+With the code-0 rule, ``scripts/chip_clock.py`` chose 10.8003 MHz in place of
+10.7534 MHz, because searches that end at code 1 above an RC product of 1.34
+entered the worst case that the clock minimises. Those results rest on the
+assumed R(5) of code 0, so the clock cannot centre them, and the cal bench on
+transistors already reads +0.4 to +1.3 % high at 10.7534 MHz. The clock
+choice now leaves out every search that ends below code 1, which gives
+10.7534 MHz again (worst 1.41 % over RC 0.70 to 1.43 in the model).
+
+Stimulus skew at ss_cold
+------------------------
+
+The stimulus switched 1.06 ns after the strobe clock at ss_cold, over the
+1 ns budget. Each level select (nand2_1) drove the gates of two 20 um pfet
+switches, about 0.15 pF. The selects are now nand2_4 with inv_2 after them,
+and the retiming flip-flop is dfxtp_2. The cal bench at ss_cold then reads
+0.77 ns, with the same code and cutoff error (code 3, +1.27 %). The row
+``stim_skew`` holds the skew within 1 ns at every corner.
+
+KLU on the cal bench
+--------------------
+
+The cal bench at tt was run once with ``.options klu`` beside a run with the
+default solver, both under the same load. The KLU run had used 11.8 CPU
+minutes and was not finished when the default run had completed at 10.5 CPU
+minutes, so the decks keep the default solver.
+
+Nulling resistor too short for Magic's rules
+--------------------------------------------
+
+Magic's rules take 0.08 um off each end of a res_high_po body and need
+0.35 um of body, so the 0.5 um nulling resistors of the amplifier failed
+P+poly.1a, also as a lone device from Magic's own generator. Both are now
+0.51 um long, about 1 Ohm more.
+
+Amplifier layout
+----------------
+
+These were met while drawing the amplifier (``layout/ota.py``), each found by
+the KLayout deck, Magic's rules or LVS and mended in the script.
+
+- A pin placed on another pin's track left the gate of one input device
+  floating in LVS. Every pin now has its own track.
+- Magic's transistor generator draws a metal1 pad on each gate finger, and at
+  0.3 and 0.4 um of length the pads are under the minimum metal1 area. A
+  metal1 bar now joins the pads at each end.
+- The guard ring of the input pair left a 0.275 um gap in p+ implant against
+  the devices' own rings (0.38 um minimum). The implant is filled across.
+- Metal3 risers came within 0.6 to 0.84 um of a MIM plate, where the rules ask
+  for 1.2 um (KLayout) and 1.34 um (Magic). The side blocks and risers moved
+  out, with 1.4 um between capacitors.
+- Contacts added to resistor heads that already had them gave merged
+  contacts. Only heads without metal1 get contacts now.
+- A folded resistor extracts shorter than its fingers times their length
+  (150 um came out 147 um), and LVS compares resistor lengths within 1 %. The
+  finger lengths are trimmed so that each resistor extracts at its
+  schematic length.
+- The metal2 straps of the 1 um detector transistor came 0.12 um apart, and
+  the metal3 landings between stacked vias were under the minimum area. Both
+  were redrawn.
+- x1n ran beside the vdd riser and x1p did not, which gave x1n 4 % more
+  capacitance. A mirrored riser brings the two within 0.7 %.
+
+Recovery read against zero common-mode error
+--------------------------------------------
+
+At ss with 1.62 V, 85 C and high R and C, the recover bench found no
+recovery from outputs held at VDD, although the amplifiers did recover within
+about 2.5 us. The bench waited for the common-mode and differential errors to
+sum below 20 mV, and at that crossing the amplifiers' own common-mode errors
+in normal operation already sum to 23 mV (10.9 and 12.4 mV). The bench now
+takes the state of an operating point with nothing held as the target and
+measures the recovery to within 20 mV of it. A stuck amplifier still fails,
+because it sits volts away from that state. At ss_cold the recovery now
+reads 2.41 us.
