@@ -19,12 +19,4 @@ xc2n outn sumn c0 c1 c2 c3 c4 vdd vss carray_0p96
 * amplifier, with its inputs and its output stage brought out so that both loops can be opened
 xota gn gp drivep driven outp outn vocm ib vdd vss ota
 
-* wire load estimates
-cwxp xp vss 15f
-cwxn xn vss 15f
-cwsp sump vss 10f
-cwsn sumn vss 10f
-cwop outp vss 20f
-cwon outn vss 20f
-
 .ends biquad2

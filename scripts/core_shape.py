@@ -2,7 +2,9 @@
 """biquad2 drawn against its schematic.
 
 Runs benches/core_shape.inc on the netlist that signoff supplies, with a copy
-of the schematic of biquad2 renamed beside it, and prints the figures.
+of the schematic of biquad2 renamed beside it, and prints the figures. The
+copy uses arrays whose fixed parts hold the whole 0.70 Cnom, because the
+project's arrays leave out what the drawn wiring adds.
 """
 
 import os
@@ -12,6 +14,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import carray_netlist  # noqa: E402
+
+ARRAYS = ("14p79", "0p96")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -38,6 +44,19 @@ def renamed(text, old, new):
     raise ShapeError(f"subcircuit {old} has no .ends")
 
 
+def reference(text):
+    """biquad2 renamed, with its arrays at their whole fixed parts."""
+    parts = [renamed(text, "biquad2", "biquad2_schematic")]
+    for name in ARRAYS:
+        cell = f"carray_{name}"
+        if not re.search(rf"\s{cell}\s*$", parts[0], re.MULTILINE):
+            raise ShapeError(f"biquad2 holds no {cell}")
+        parts[0] = re.sub(rf"(\s){cell}(\s*)$", rf"\g<1>{cell}_nominal\g<2>", parts[0], flags=re.MULTILINE)
+        nominal = carray_netlist.netlist(name, carray_netlist.ARRAYS[name], wiring=False)
+        parts.append(renamed(nominal, cell, f"{cell}_nominal"))
+    return "".join(parts)
+
+
 def figures(log):
     """The name = value lines of an ngspice log, as floats."""
     values = {}
@@ -62,7 +81,7 @@ def main():
     try:
         if not re.search(r"^\.subckt\s+biquad2\s", pathlib.Path(netlist).read_text(), re.I | re.M):
             raise ShapeError("the supplied netlist holds no biquad2")
-        schematic = renamed((ROOT / "ip" / "biquad2.spice").read_text(), "biquad2", "biquad2_schematic")
+        schematic = reference((ROOT / "ip" / "biquad2.spice").read_text())
     except (OSError, ShapeError) as error:
         print(f"core_shape: {error}", file=sys.stderr)
         return 1

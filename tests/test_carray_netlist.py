@@ -26,12 +26,21 @@ def drawn_capacitance(text, node):
 def test_code_law(name, nominal):
     print(f"checking carray_{name}")
     text = carray.netlist(name, nominal)
-    fixed = drawn_capacitance(text, "bot")
+    fixed = drawn_capacitance(text, "bot") + carray.WIRING.get(name, 0.0)
     bits = [drawn_capacitance(text, f"plate{bit}") for bit in range(5)]
     for code in (0, 13, 31):
         total = fixed + sum(bit for index, bit in enumerate(bits) if code >> index & 1)
         expected = nominal * 1000 * (0.70 + 0.75 * code / 32)
         assert total == pytest.approx(expected, rel=1e-3)
+
+
+def test_wiring_leaves_only_the_biquad2_arrays():
+    assert set(carray.WIRING) == {"14p79", "0p96"}
+    plain = carray.netlist("6p12", 6.12)
+    assert "wiring" not in plain
+    text = carray.netlist("14p79", 14.79)
+    shortened = drawn_capacitance(text, "bot")
+    assert shortened == pytest.approx(0.70 * 14790 - carray.WIRING["14p79"], rel=1e-3)
 
 
 def test_bit_order():

@@ -52,3 +52,16 @@ def test_garbled_figure_fails():
 def test_unclosed_cell_fails():
     with pytest.raises(shape.ShapeError):
         shape.renamed(".subckt biquad2 a b\nr1 a b 1k\n.subckt other a\n.ends\n", "biquad2", "new")
+
+
+def test_reference_uses_whole_fixed_parts():
+    text = shape.reference((ROOT / "ip" / "biquad2.spice").read_text())
+    assert "carray_14p79_nominal\n" in text and "carray_0p96_nominal\n" in text
+    assert "xc1p xp vocm c0 c1 c2 c3 c4 vdd vss carray_14p79_nominal" in text
+    assert "fixed part, 10353.0 fF as 26 x 38.509 um" in text
+    assert "less" not in text
+
+
+def test_reference_without_arrays_fails():
+    with pytest.raises(shape.ShapeError):
+        shape.reference(".subckt biquad2 a b\nr1 a b 1k\n.ends biquad2\n")
