@@ -14,7 +14,8 @@ set num_threads=1
 .include $ROOT/benches/trim_search.inc
 
 * noise referred to the differential input, 10 kHz to 2.11 MHz
-noise v(outp,outn) vsig dec 50 10k 2.11meg
+* The trailing 1 keeps each device's integrated contribution in noise2.
+noise v(outp,outn) vsig dec 50 10k 2.11meg 1
 setplot noise2
 let vn = inoise_total*1e6
 echo "vn_uvrms = $&vn"
@@ -28,5 +29,10 @@ setplot noise3
 let expected = sqrt(4*1.380649e-23*($temp+273.15)*$resistance_ohm)
 let ratio = onoise_spectrum[1]/expected
 echo "res_noise_ratio = $&ratio"
+
+* device contributions for scripts/noise_post.py
+setplot noise2
+set filetype=ascii
+write noise_devices.raw
 .endc
 .end
