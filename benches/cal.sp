@@ -20,7 +20,10 @@ rsrcp srcp inp 100
 rsrcn srcn inn 100
 
 * chip clock and controls with real edges
-vclock clock0 0 pulse(0 {vdd} 0 0.1n 0.1n {tchip/2-0.1n} {tchip})
+* The clock starts once the supplies are up. Edges during the ramp made the
+* simulator back up across controller events, which the Icarus shim reports
+* as an error.
+vclock clock0 0 pulse(0 {vdd} 1.5u 0.1n 0.1n {tchip/2-0.1n} {tchip})
 xclockbuf clock0 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 vreset reset0 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 xresetbuf reset0 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_1
@@ -52,7 +55,7 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * run through 730 chips of calibration, settling and a 10 us window
-.save v(inp) v(inn) v(outp) v(outn) v(busy) i(vdda) v(xdut.clkb) v(xdut.xstim.levp) v(xdut.xstim.levn) v(xdut.xbiquad1.xota.tail) v(xdut.xbiquad2.xota.tail)
+.save v(inp) v(inn) v(outp) v(outn) v(busy) i(vdda) v(xdut.clkb) v(xdut.xstim.levp) v(xdut.xstim.levn) v(xdut.xbiquad1.xota.tail) v(xdut.xbiquad2.xota_tail)
 .tran 0.5n {release+745*tchip+13u} 0 5n
 
 .control
@@ -64,7 +67,8 @@ let idd = -i(vdda)
 let clkb = v(xdut.clkb)
 let level = v(xdut.xstim.levp)-v(xdut.xstim.levn)
 let tail1 = v(xdut.xbiquad1.xota.tail)
-let tail2 = v(xdut.xbiquad2.xota.tail)
+* biquad2 is simulated from its flat extraction, where the tail is xota_tail
+let tail2 = v(xdut.xbiquad2.xota_tail)
 set wr_singlescale
 set wr_vecnames
 wrdata cal_waves.txt vin vout busy idd clkb level tail1 tail2

@@ -126,11 +126,50 @@ Input-referred noise above the limit
 The noise row asks for 150 uVrms from 10 kHz to 2.11 MHz. With the specified
 20 kOhm resistors and these capacitors, the resistors of an ideal channel alone
 give about 198 uVrms at 27 C, and R2 of biquad2 gives 113 uV per side of that.
-The first attempt, the channel as built, gives 203.4 uV at tt, 200.9 uV at
-ss_cold and 212.8 uV at ff_hot (noise bench, schematic, signoff run of
-2026-12-21), so the amplifiers add about 5 uV. The row cannot be met without
-lower resistances and larger capacitors, which the specification fixes, and it
-stays open with its figures.
+The row stays open with three attempts, each run with the noise bench at the
+three corners (schematic, estimated from .noise, uVrms referred to the
+differential input).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1, the channel as built
+     - 203.4
+     - 200.9
+     - 212.8
+   * - 2, the Q 1.31 cell first
+     - 153.1
+     - 147.8
+     - 158.9
+   * - 3, a quieter amplifier in biquad2
+     - 201.2
+     - 199.1
+     - 209.9
+
+The first attempt is the channel as built (signoff run of 2026-12-21). Its
+amplifiers add about 5 uV to the resistors' floor. The bench now prints each
+amplifier's share (``ota1_uvrms`` and ``ota2_uvrms``), 20.9 and 34.8 uV at tt,
+so the second amplifier was the one to work on.
+
+The second attempt swaps the two biquads in a copy of the channel, so that the
+stimulus drives X of the Q 1.31 cell and the comparator reads the Q 0.54 cell.
+It misses at tt and ff_hot, and the specification places the 6.12 and 2.33 pF
+cell first, so the specified order stays.
+
+The third attempt gives biquad2 a copy of the amplifier with four times the
+tail and CMFB currents (880 and 440 uA), a 300/0.4 um input pair, 64/2 um
+loads, 5.7 pF of Miller capacitance to keep the crossover at code 12 near
+121 MHz, and a smaller CMFB capacitor (4.7 um square) so that the sense
+divider keeps its ratio with the larger CMFB pair. Its share falls from 34.8
+to 19.4 uV at tt, but the total only from 203.4 to 201.2 uV, for an estimated
+5.9 mW in calibration against 6.5 mW (1.8 mW more in the static operating
+point). Its crossover spreads from 94 to 141 MHz over the codes, wider than the
+band that the chip clock assumes, and it is not kept. Even a noiseless second
+amplifier would leave about 200 uV at tt.
 
 Calibration at the hot crossing ends at code 0
 ----------------------------------------------
@@ -220,3 +259,34 @@ takes the state of an operating point with nothing held as the target and
 measures the recovery to within 20 mV of it. A stuck amplifier still fails,
 because it sits volts away from that state. At ss_cold the recovery now
 reads 2.41 us.
+
+Biquad2 layout
+--------------
+
+These were met while drawing the core (``layout/biquad2.py``) and mended in
+the script.
+
+- Magic's MIM generator stops at 30 um of length, and the array elements are
+  up to 38.5 um long. The elements are drawn as rectangles from the kit's
+  layer rules instead.
+- Lengths such as 38.509 um put edges off the 5 nm grid. Every shape but the
+  MIM layer is snapped outward to the grid, and Magic rounds the MIM layer to
+  38.51 um, inside the LVS tolerance.
+- The KLayout deck asks for 1.2 um between metal2 shapes that touch the MIM
+  layer, which allows at most four plate tracks under a 5 um column.
+- Magic's extraction counts metal4 over metal3 across a MIM element as
+  capacitance beside the device, about 17 fF for a fully strapped 5 by
+  38.5 um element, so the first cut had 465 fF from xp to vocm and 31 fF from
+  out to sum. Each top plate now leaves through a two-cut pad at one end into
+  the row gap, which costs about 0.22 fF per element.
+- On the smallest switch the drain bar reached back over the source pad and
+  shorted plate0 to sum, which LVS showed as two capacitors missing. On short
+  devices the drain riser now never sits left of the drain strip.
+- The plates of the bits that are off carry up to 320 fF to the substrate,
+  vocm and the neighbouring plates, far more than the switch junction that the
+  schematic holds. With the first fixed parts the extracted core was 2.2 %
+  low in f0 at code 13. The fixed parts of the two biquad2 arrays now leave
+  out what the drawn core adds at code 13 (473 fF of C1, 14.2 fF of C2), so
+  the extracted core is within 0.12 % of the schematic with whole fixed parts
+  at tt. Because part of it depends on the code, the trim range is a little
+  narrower at both ends (f0 -0.8 % at code 0, +0.9 % at code 31, tt).

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the
 plan, and with numerical models of the ideal channel. No SPICE of the IP was run
-for it. A second set of cases came later from a reading of the plan alone. Each
+for it. A second set of cases came later from a reading of the plan alone, and
+a third (R11 to R16) from a reading of the plan for the drawn core, the model
+and the flow beside the first-cut netlists and their results. Each
 finding below names the test or run that covers it in this project, and says
 plainly where that test does not exist yet.
 
@@ -76,7 +78,10 @@ plainly where that test does not exist yet.
        more than the 0.5 % aimed at. The corners move the amplifiers as well
        as the caps, and Q2 rises with f0 through the amplifier bandwidth
        (1.30 at code 31 to 1.36 at code 0), so this run does not separate the
-       edge term. A run at the cap corners alone is not done yet.
+       edge term. ``make cap-corners`` runs the ac bench at tt with only the
+       MIM parameters at their corners (schematic, 2026-12-22): Q2 at code 13
+       is 1.3280 nominal, 1.3250 with cap high and 1.3330 with cap low, so
+       -0.23 % and +0.37 %, within the 0.5 % aimed at.
    * - R8
      - Finite amplifier bandwidth moves the calibrated cutoff by +3 % at
        100 MHz of crossover.
@@ -129,5 +134,55 @@ plainly where that test does not exist yet.
      - The biquads bring the amplifier inputs, the summing nodes, the output
        stage and the network output out as separate ports, joined in the
        channel. The loop bench opens both loops there.
-     - Not built yet: the drawn biquad2, its extraction and its analog row
-       stand in ``signoff/pending``.
+     - The loop2 bench of ``signoff/biquad2.toml`` opens both loops of the
+       drawn core at the same ports (row pm_extracted), and the loop bench
+       does so inside the channel with the extracted core.
+   * - R11
+     - A 20 kOhm resistor drawn as several strips in series is 1.4 % high per
+       extra strip, and LVS cannot see it.
+     - Margin, blocks the hot crossing
+     - Each resistor of the drawn core is one straight strip, with a dummy at
+       each end of the row.
+     - The extraction reports l = 85.6 um for every strip. The shape bench
+       compares the extracted biquad2 with its schematic (row
+       ``core_f0_shift``), and every cal run simulates the extracted core.
+   * - R12
+     - At 85 C with high R and C the search ends below code 1 and returns
+       code 0 with oor (+5.60 % for ss at 1.62 V).
+     - Blocks cal at a crossing
+     - Code 0 counts as R(5) = -1, so the search returns code 1 unless R(5)
+       there is +3 or more.
+     - Controller testbench cases with R(5) of +1 and +3 at code 1, chop high
+       and low. Row ``cal_hot_crossing`` (ss_cold at 85 C) holds the cal
+       bench there at every run, and ``make crossings`` runs the same case
+       with ff transistors.
+   * - R13
+     - Seven cal runs and the extracted core put CI near its time limit on a
+       2-core machine.
+     - Blocks CI
+     - CI is held to 100 CPU minutes.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` (README). KLU was tried on
+       the cal bench and was slower, so it is not used.
+   * - R14
+     - A gain fault planted in biquad2's schematic is not simulated once
+       biquad2 has its layout key.
+     - Blocks the faults check
+     - The gain fault lengthens R3 of biquad1, which stays schematic. A
+       layout fault returns the C2 switches to vocm in ``layout/biquad2.py``
+       and is caught by LVS in ``signoff/biquad2.toml``.
+     - The faults check of both configurations.
+   * - R15
+     - A model fault planted in a block that the model reads moves model and
+       transistors alike, so model_f0 cannot fail.
+     - Blocks the faults check
+     - The model fault goes where the model assumes rather than measures.
+     - Not built yet: the model, its bench and its fault stand in
+       ``signoff/pending``.
+   * - R16
+     - The other order of the cells lowers the resistor floor, but not below
+       150 uV at every corner.
+     - Noise row out of reach
+     - The specified order is kept.
+     - Noise bench on a copy with the cells swapped: 153.1 uV at tt,
+       147.8 uV at ss_cold and 158.9 uV at ff_hot (schematic, estimated from
+       .noise), recorded as the second attempt in ``doc/design_notes.rst``.
