@@ -180,7 +180,7 @@ first-cut controller ended at code 0 with ``oor``, +5.60 %, because R(5) was
 is never estimated, so it now counts as R(5) = -1 and the usual bracket rule
 returns code 1 unless R(5) there is +3 or more. The same cal run then ends at
 code 1, +2.05 % (cal bench, schematic, ``signoff sim ... cal --corner ss_cold
---at temp=85``). The row ``cal_hot_crossing`` keeps this case.
+--at temp=85`` of 2026-12-22), and +2.04 % with the extracted biquad2. The row ``cal_hot_crossing`` keeps this case.
 
 Chip clock after the code-0 rule
 --------------------------------
@@ -191,7 +191,8 @@ entered the worst case that the clock minimises. Those results rest on the
 assumed R(5) of code 0, so the clock cannot centre them, and the cal bench on
 transistors already reads +0.4 to +1.3 % high at 10.7534 MHz. The clock
 choice now leaves out every search that ends below code 1, which gives
-10.7534 MHz again (worst 1.41 % over RC 0.70 to 1.43 in the model).
+10.7534 MHz again (worst 1.41 % over RC 0.70 to 1.43, chip-clock model,
+``make chip-clock``).
 
 Stimulus skew at ss_cold
 ------------------------
@@ -200,14 +201,15 @@ The stimulus switched 1.06 ns after the strobe clock at ss_cold, over the
 1 ns budget. Each level select (nand2_1) drove the gates of two 20 um pfet
 switches, about 0.15 pF. The selects are now nand2_4 with inv_2 after them,
 and the retiming flip-flop is dfxtp_2. The cal bench at ss_cold then reads
-0.77 ns, with the same code and cutoff error (code 3, +1.27 %). The row
+0.77 ns, with the same code and cutoff error (code 3, +1.27 %, schematic,
+``signoff sim ... cal --corner ss_cold`` of 2026-12-22). The row
 ``stim_skew`` holds the skew within 1 ns at every corner.
 
 KLU on the cal bench
 --------------------
 
-The cal bench at tt was run once with ``.options klu`` beside a run with the
-default solver, both under the same load. The KLU run had used 11.8 CPU
+The cal bench at tt (schematic) was run once with ``.options klu`` beside a
+run with the default solver, both under the same load, on 2026-12-22. The KLU run had used 11.8 CPU
 minutes and was not finished when the default run had completed at 10.5 CPU
 minutes, so the decks keep the default solver.
 
@@ -217,7 +219,8 @@ Nulling resistor too short for Magic's rules
 Magic's rules take 0.08 um off each end of a res_high_po body and need
 0.35 um of body, so the 0.5 um nulling resistors of the amplifier failed
 P+poly.1a, also as a lone device from Magic's own generator. Both are now
-0.51 um long, about 1 Ohm more.
+0.51 um long, about 1 Ohm more. With that length both rule decks and LVS pass on the drawn
+amplifier alone (``signoff run`` of a scratch configuration, 2026-12-22).
 
 Amplifier layout
 ----------------
@@ -258,7 +261,8 @@ in normal operation already sum to 23 mV (10.9 and 12.4 mV). The bench now
 takes the state of an operating point with nothing held as the target and
 measures the recovery to within 20 mV of it. A stuck amplifier still fails,
 because it sits volts away from that state. At ss_cold the recovery now
-reads 2.41 us.
+reads 2.41 us, as it does at that crossing (recover bench, schematic,
+``signoff sim`` runs of 2026-12-22).
 
 Biquad2 layout
 --------------

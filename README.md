@@ -88,7 +88,8 @@ other down, and the spec check took 27.7 minutes. The whole CI run took
 ## Getting started
 
 You need the tools of this machine: `ngspice` 45 with XSPICE `d_cosim`, Icarus
-Verilog 13, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`,
+Verilog 13, Magic, Netgen and KLayout, Python 3 with numpy, pytest and the
+`klayout` module, the sky130A PDK under `$PDK_ROOT`,
 and `signoff`, the sign-off command that judges the project. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failure stands in `signoff/pending`.
@@ -107,6 +108,15 @@ To run one bench at one corner while you work:
 
     make bench BENCH=ac CORNER=ss_cold
 
+To draw the biquad2 core into `build/gds/biquad2.gds`:
+
+    make layout
+
+Two runs stay outside CI because they are long. `make crossings` runs every
+bench at the crossings of the specification's ranges (`benches/crossings.toml`),
+and `make cap-corners` runs the ac bench with only the MIM capacitors at their
+corners.
+
 ## Calibration
 
 A calibration starts at the release of `rst_n` and at every rising `start`.
@@ -118,7 +128,10 @@ and then accumulates R(5), the sum over one 63-chip period of the chip five
 chips back times the comparator decision. R(5) < 0 means the cutoff is high,
 and the bit under test is kept. Five estimates search code[4] down to code[0],
 and the result is the one of the two codes bracketing the sign change with the
-smaller |R(5)|, ties to the upper code.
+smaller |R(5)|, ties to the upper code. Code 0 is never estimated and counts as
+R(5) = -1, so a search that ends below code 1 returns code 1 unless R(5) there
+is +3 or more. That keeps the far end of the trim range (85 C with high R and
+C) at code 1 in place of code 0 with `oor`.
 
 With `chop` high (the mode the benches use) the controller runs the whole
 search twice, once on the sequence and once on its complement, and averages
@@ -132,8 +145,9 @@ first had (see `doc/design_review.rst`, C1). A calibration takes 730 chips,
 The chip clock is 10.7534 MHz (`benches/chip_clock.inc`, written by
 `make chip-clock`). `scripts/chip_clock.py` chooses it from the controller's own
 chip stream and a model of the channel whose amplifiers have a single pole at
-130 MHz, to minimise the worst calibrated error over the trim range. With ideal
-amplifiers it would be 10.9525 MHz.
+130 MHz, to minimise the worst calibrated error over the trim range. Searches
+that end below code 1 rest on the assumed R(5) of code 0 and are left out of
+that choice. With ideal amplifiers the clock would be 10.9525 MHz.
 
 | port | direction | meaning |
 |---|---|---|
@@ -156,7 +170,7 @@ amplifiers it would be 10.9525 MHz.
 | `stim` | inp inn sp sn xp xn chip busy clk vdd vss | input mux, reference ladder powered while busy, level switches, series resistors into X, retiming flip-flop |
 | `cmp` | inp inn clk en d vdd vss | StrongARM with lvt pair, NOR hold latch, strobe gated by en |
 | `bias` | ibias ib1 ib2 vocm vdd vss | 1:1 mirrors into each amplifier, mid-supply divider with 10 pF |
-| `biquad1`, `biquad2` | inp inn xp xn outp outn drivep driven sump sumn gp gn c0..c4 vocm ib vdd vss | three resistors and two arrays per side and one amplifier |
+| `biquad1`, `biquad2` | inp inn xp xn outp outn drivep driven sump sumn gp gn c0..c4 vocm ib vdd vss | three resistors and two arrays per side and one amplifier; biquad2 is drawn (`layout/biquad2.py`) |
 | `channel` | inp inn outp outn chip busy cmp_en clk c0..c4 d ibias vdd vss | the analog top |
 
 The biquads bring the amplifier inputs (`gp`, `gn`) apart from the summing
@@ -167,14 +181,59 @@ second, so no probe source sits inside a cell and the same points stay
 available once biquad2 is drawn. C1 is referenced to vocm, so a bit that
 switches in does not kick X.
 
+## The drawn biquad2 core
+
+`layout/biquad2.py` draws the Q 1.31 biquad with klayout.db from device cells
+that Magic's sky130 generators write (transistors, poly resistors) and from
+rectangles of the kit's layer rules (the MIM elements, which are longer than
+Magic's generator allows), and wires them with straight metal. The amplifier
+comes from `layout/ota.py`. `make layout` writes `build/gds/biquad2.gds`,
+171.5 by 649.2 um.
+
+![biquad2 layout](doc/biquad2_layout.png)
+
+The cell has one vertical mirror axis, with the p half (xp, sump, gp, outp,
+drivep) on the left. From the top down it holds the capacitor block, the plate
+buses, the bit switches, their buffers, the code lines, the resistors and the
+amplifier.
+
+- The four arrays form one block with a ring of dummy elements tied to vss.
+  C1p and C1n alternate by column in point-symmetric pairs about the block's
+  centre, and C2p and C2n sit in the bottom row, where their top plates leave
+  between two dummies, so that no route of out runs beside a sum plate.
+- Each MIM top plate leaves through a pad at one end instead of a metal4 strap
+  over its length, because Magic counts metal4 over metal3 across the element
+  as capacitance beside the device.
+- The six 20 kOhm resistors are six straight strips of one device each, in the
+  order R1p R2p R3p R3n R2n R1n with a shorted dummy strip at each end.
+- The amplifier's input pair is a cross-coupled quad in its own guard ring,
+  its loads and CMFB pair are interdigitated, and its Miller capacitors and
+  nulling resistors are mirrored.
+
+The drawn wiring adds capacitance at X, between out and sum, and on the plates
+of the bits that are off. The fixed parts of the two biquad2 arrays leave that
+out (473 fF of C1 and 14.2 fF of C2, `scripts/carray_netlist.py`), so that the
+extracted core matches the schematic with whole fixed parts at code 13 and tt.
+The shape bench (`scripts/core_shape.py`) simulates both side by side in every
+run and prints f0 and Q at codes 0, 13 and 31.
+
+`signoff/biquad2.toml` signs the core off on its own: DRC in the kit's KLayout
+deck and in Magic's full rules, LVS, a capacitance extraction, and the row
+pm_extracted from the loop2 bench, which opens the differential and the
+common-mode loop of the core's amplifier with biquad1 as its source and the
+comparator and 2 pF per side as its load. In `signoff/baton_tune.toml` biquad2
+is a leaf with its layout, so every bench of the channel simulates the
+extracted core.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a file: `ota`, `carray_*`, `stim`, `cmp`, `bias`, and above them `biquad1`, `biquad2`, `channel` |
+| `layout/` | the klayout.db scripts of the biquad2 core (`biquad2.py`) and its amplifier (`ota.py`) |
 | `rtl/` | the controller `baton_ctrl.sv`, its Icarus testbenches and `run_logic.sh` |
 | `benches/` | ngspice decks for the rows of the specification |
-| `scripts/` | the array netlist generator, the chip-clock model and the cal bench figures |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `scripts/` | the array netlist generator, the chip-clock model, the cal and noise bench figures, the biquad2 shape bench and the MIM corner run |
+| `signoff/` | the two configurations (the channel, and the drawn biquad2 core alone), the locked limits and the pending list |
 | `tests/` | pytest tests, planted faults and their cases |
 | `doc/` | design review and design notes |
