@@ -65,7 +65,7 @@ crossings: rtl
 cap-corners:
 	bash scripts/cap_corners.sh
 
-# plots of a cal run, for example make plots RUN=build/signoff/baton_tune/... LABEL="tt, run of ..."
+# plots of a cal run, for example make plots RUN=build/signoff/baton_tune/... LABEL="tt, schematic, run of ..."
 plots:
 	$(PYTHON) scripts/plot_cal.py $(RUN) --label "$(LABEL)" --out doc
 

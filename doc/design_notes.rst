@@ -205,13 +205,30 @@ and the retiming flip-flop is dfxtp_2. The cal bench at ss_cold then reads
 ``signoff sim ... cal --corner ss_cold`` of 2026-12-22). The row
 ``stim_skew`` holds the skew within 1 ns at every corner.
 
-KLU on the cal bench
---------------------
+Cal bench run time on the extracted core
+----------------------------------------
 
-The cal bench at tt (schematic) was run once with ``.options klu`` beside a
-run with the default solver, both under the same load, on 2026-12-22. The KLU run had used 11.8 CPU
-minutes and was not finished when the default run had completed at 10.5 CPU
-minutes, so the decks keep the default solver.
+With biquad2 extracted, one cal run took 16 to 20 minutes of CPU in the CI
+run of 2026-12-22 (each on a core of its own under ``taskset -c 0,1``). Run
+side by side over the first 8 us, the extracted deck took 112 s where the
+schematic took 76 s, with the same number of time points. The extracted core
+holds 262 transistors against 77 in its schematic, because every finger of a
+drawn device is a device of its own, and the device evaluations dominate the
+run. The locked rows need eight cal runs
+(three corners, four mismatch samples and the hot crossing), so CI cannot stay
+within 100 CPU minutes. These were tried on the cal bench and not kept:
+
+- ``.options klu`` at tt (schematic): slower than the default solver, 11.8
+  CPU minutes and not finished against 10.5 for a whole run with the default.
+- ``set xtrtol=7``, which undoes XSPICE's reduction of trtol to 1: about 30 %
+  faster, but at ss_cold two decisions of the first estimate and of the last
+  one change, and the calibration ends at code 4 (-1.61 %) in place of code 3
+  (+1.29 %).
+- ``vntol=1e-5 abstol=1e-10`` together with ``xtrtol=7``: about twice as fast
+  on the first 8 us, with the same change of code at ss_cold.
+
+The bench keeps the simulator's defaults, and the budget stays open in
+``signoff/pending``.
 
 Nulling resistor too short for Magic's rules
 --------------------------------------------
@@ -294,3 +311,15 @@ the script.
   the extracted core is within 0.12 % of the schematic with whole fixed parts
   at tt. Because part of it depends on the code, the trim range is a little
   narrower at both ends (f0 -0.8 % at code 0, +0.9 % at code 31, tt).
+
+Amplifier crossover after extraction
+------------------------------------
+
+In the loop bench with biquad2 extracted, the second amplifier's differential
+crossover is 96 to 110 MHz over the three corners and codes 0 and 31, against
+112 to 128 MHz on the schematic (loop bench, signoff sim runs of 2026-12-22). It sits
+below the 130 MHz +-15 % band that the chip clock assumes. Magic's extraction
+counts metal4 over metal3 across the 2.1 pF Miller capacitors as about 4 %
+more capacitance, and the drawn summing and output nodes carry about 65 fF
+each. The cal rows stay met on the extracted core (cal bench), so the chip
+clock is left at 10.7534 MHz.

@@ -92,7 +92,10 @@ plainly where that test does not exist yet.
        CI run of 2026-12-21 (schematic) the differential crossovers lie
        between 112 and 142 MHz over the three corners and codes 0 and 31,
        inside the 130 MHz +-15 % band, with 78 degrees or more of margin.
-       The chip clock was set for 130 MHz in ``scripts/chip_clock.py``.
+       The chip clock was set for 130 MHz in ``scripts/chip_clock.py``. With
+       biquad2 extracted, its amplifier's crossover falls to 96 to 110 MHz
+       (signoff sim runs of 2026-12-22), below the band, while the cal rows
+       stay met on the extracted core (``doc/design_notes.rst``).
    * - R9
      - 20 fF at the virtual ground contradicts the offset budget of the pair.
      - Blocks cal_mismatch
@@ -161,8 +164,11 @@ plainly where that test does not exist yet.
        2-core machine.
      - Blocks CI
      - CI is held to 100 CPU minutes.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` (README). KLU was tried on
-       the cal bench and was slower, so it is not used.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` on 2026-12-22: 99.8
+       minutes of wall time and 176.7 CPU minutes, over the budget, which
+       stands open in ``signoff/pending``. KLU was slower on the cal bench,
+       and a looser trtol changed the code at ss_cold, so neither is used
+       (``doc/design_notes.rst``).
    * - R14
      - A gain fault planted in biquad2's schematic is not simulated once
        biquad2 has its layout key.

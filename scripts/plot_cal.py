@@ -45,7 +45,7 @@ def main():
     axis.axvspan(start * 1e6, done * 1e6, color="0.9", label="busy")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("outp - outn (mV)")
-    axis.set_title(f"Calibration, schematic, {arguments.label}", fontsize=9)
+    axis.set_title(f"Calibration, {arguments.label}", fontsize=9)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     path = out / "cal_output.png"
@@ -61,7 +61,7 @@ def main():
     axis.axvline(2.11, color="0.5", linewidth=0.5, linestyle="--", label="2.11 MHz")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain re 200 kHz (dB)")
-    axis.set_title(f"Multi-tone response after calibration, schematic, {arguments.label}", fontsize=8)
+    axis.set_title(f"Multi-tone response after calibration, {arguments.label}", fontsize=8)
     axis.legend(fontsize=8)
     figure.tight_layout()
     path = out / "cal_response.png"

@@ -25,65 +25,123 @@ cross-correlation at a lag of five chips changes sign.
 
 ## Results
 
-Every figure below comes from one `signoff run` of `signoff/baton_tune.toml`
-in a fresh clone by `.ci/run` on 2026-12-21, at commit d1d5d83 (the CI run),
-and every one is a schematic simulation: nothing is drawn or extracted yet.
-Two earlier CI runs that day gave the same figures. Rows marked open stand
-in `signoff/pending`.
+Every figure below comes from one `.ci/run` in a fresh clone at commit
+960c74a on 2026-12-22 (the CI run), timed under `taskset -c 0,1`. biquad2 is
+simulated from its extracted layout (capacitance only) in every bench, and
+every other block from its schematic. Rows marked open stand in
+`signoff/pending`.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| cal_tt, cutoff error after calibration | within 5 % | +0.42 % | tt | met |
-| cal, cutoff error after calibration | within 5 % | +1.27 % | ss_cold | met |
-| cal_mismatch, 4 samples | within 5 % | +0.49 % | tt sample 4 | met |
-| cal_stretch (stretch) | within 3 % | +1.27 % | ss_cold | met |
+| cal_tt, cutoff error after calibration | within 5 % | +0.36 % | tt | met |
+| cal, cutoff error after calibration | within 5 % | +1.29 % | ss_cold | met |
+| cal_mismatch, 4 samples | within 5 % | +0.41 % | tt sample 4 | met |
+| cal_stretch (stretch) | within 3 % | +1.29 % | ss_cold | met |
 | power, calibration and signal mode | 6.5 mW | 4.10 mW | tt | met |
 | gain, passband DC gain | within 0.5 dB | -0.17 dB | ss_cold | met |
-| noise, 10 kHz to 2.11 MHz, estimated from .noise | 150 uV | 212.8 uV | ff_hot | open |
+| noise, 10 kHz to 2.11 MHz, estimated from .noise | 150 uV | 212.2 uV | ff_hot | open |
 | thd, 200 kHz, 600 mVpp | -50 dBc | -65.5 dBc | ss_cold | met |
-| thd_mismatch, 4 samples | -50 dBc | -69.7 dBc | tt sample 3 | met |
-| pm_dm1, codes 0 and 31 | 55 deg | 88.8 deg | ff_hot, code 31 | met |
-| pm_dm2, codes 0 and 31 | 55 deg | 78.1 deg | ff_hot, code 31 | met |
-| pm_cm1, codes 0 and 31 | 55 deg | 78.3 deg | ss_cold, code 0 | met |
-| pm_cm2, codes 0 and 31 | 55 deg | 72.3 deg | ss_cold, code 0 | met |
-| latch_recovery (the project's own row) | 5 us | 3.0 us | ss_cold | met |
+| thd_mismatch, 4 samples | -50 dBc | -69.6 dBc | tt sample 2 | met |
+| pm_dm1, codes 0 and 31 | 55 deg | 88.9 deg | ff_hot, code 31 | met |
+| pm_dm2, codes 0 and 31 | 55 deg | 79.0 deg | ff_hot, code 31 | met |
+| pm_cm1, codes 0 and 31 | 55 deg | 78.0 deg | ss_cold, code 0 | met |
+| pm_cm2, codes 0 and 31 | 55 deg | 72.1 deg | ss_cold, code 0 | met |
+| pm_extracted, biquad2 alone, codes 0 and 31 | 55 deg | 72.1 deg | ss_cold, code 0 | met |
 | logic_bench, logic_reset | 0 | 0 | Icarus | met |
 | model_f0, flow rows | | | | open, not built |
 
-The calibration at each corner, from the same run (cal bench, schematic):
+The project's own rows, from the same run:
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| cal_hot_crossing, ss at 1.62 V and 85 C, high R and C | within 5 % | +2.04 % | code 1 | met |
+| stim_skew, strobe clock to stimulus | 1 ns | 0.77 ns | ss_cold | met |
+| latch_recovery, outputs held at either rail | 5 us | 2.44 us | ss_cold | met |
+| core_f0_shift, extracted biquad2 against its schematic at code 13 | within 0.3 % | -0.11 % | tt | met |
+
+`signoff/biquad2.toml` passes DRC in the kit's KLayout deck and in Magic's
+full rules, LVS, and the extraction in the same run, and its layout fault is
+caught by LVS. Both planted faults of `signoff/baton_tune.toml` are caught.
+
+The calibration at each corner, from the same run (cal bench):
 
 | corner | code | f-3dB | error | busy power | signal power | skew | lowest tail |
 |---|---|---|---|---|---|---|---|
-| tt | 12 | 2.1189 MHz | +0.42 % | 4.10 mW | 3.79 mW | 0.70 ns | 279 mV |
-| ss_cold | 3 | 2.1367 MHz | +1.27 % | 3.33 mW | 3.11 mW | 1.06 ns | 159 mV |
-| ff_hot | 24 | 2.1297 MHz | +0.93 % | 4.97 mW | 4.55 mW | 0.66 ns | 416 mV |
+| tt | 12 | 2.1176 MHz | +0.36 % | 4.10 mW | 3.79 mW | 0.47 ns | 274 mV |
+| ss_cold | 3 | 2.1371 MHz | +1.29 % | 3.33 mW | 3.11 mW | 0.77 ns | 158 mV |
+| ff_hot | 24 | 2.1297 MHz | +0.93 % | 4.97 mW | 4.56 mW | 0.37 ns | 418 mV |
+| ss_cold at 85 C | 1 | 2.1530 MHz | +2.04 % | 3.75 mW | 3.54 mW | 0.73 ns | 213 mV |
 
-The four mismatch samples at tt have output offsets of +3.3, -7.5, -4.4 and
--6.4 mV, and all four calibrate to code 12 (+0.36 to +0.49 %). The skew is the
-delay from the strobe edge to the stimulus crossing, and the lowest tail is
-the lower of the two amplifiers' tail voltages during the first estimate.
-The skew at ss_cold is 1.06 ns, just over the 1 ns that the plan budgets for
-it (about 0.4 % of cutoff per ns). No row holds it.
+The four mismatch samples at tt have output offsets of -4.4, +4.8, -3.5 and
++3.0 mV, and all four calibrate to code 12 (+0.16 to +0.41 %). The skew is
+the delay from the strobe clock edge to the stimulus crossing, and the lowest
+tail is the lower of the two amplifiers' tail voltages during the first
+estimate.
 
 ![output during the calibration](doc/cal_output.png)
 
 ![multi-tone response after the calibration](doc/cal_response.png)
 
-Both plots are from the tt cal run of the CI run above (schematic), drawn by
-`make plots`.
+Both plots are from the tt cal run of the CI run above (biquad2 extracted),
+drawn by `make plots`.
 
-The noise row is open because the specified resistors alone make about
-198 uVrms over the band (see `doc/design_notes.rst`).
+The shape bench simulates the extracted biquad2 beside its schematic with
+whole fixed parts, on one source (tt from the CI run):
+
+| corner | code | f0 extracted | f0 schematic | shift | Q extracted | Q schematic |
+|---|---|---|---|---|---|---|
+| tt | 0 | 2.834 MHz | 2.857 MHz | -0.79 % | 1.358 | 1.349 |
+| tt | 13 | 2.027 MHz | 2.029 MHz | -0.11 % | 1.329 | 1.327 |
+| tt | 31 | 1.461 MHz | 1.448 MHz | +0.89 % | 1.307 | 1.313 |
+
+At ss_cold and ff_hot the shift at code 13 is +0.24 % and -0.51 %
+(`signoff sim ... shape` runs of 2026-12-22), because the MIM corners move the
+arrays and not the wiring that the fixed parts count. The row holds the
+typical corner only.
+
+The noise row is open after three attempts: the specified resistors alone
+make about 198 uVrms over the band (see `doc/design_notes.rst`). The bench
+prints each amplifier's share, 20.9 uV (biquad1) and 35.2 uV (biquad2) at tt
+in the CI run. In the flat extraction of biquad2 the share counts the devices
+with a terminal on one of the amplifier's inner nets.
+
+### Crossings
+
+`make crossings` ran every bench once at the crossings of the specification's
+ranges, outside CI, on commit 960c74a with biquad2 extracted. Every row that
+these benches judge was met except noise, as at the corners.
+
+| crossing | corner | code | cal error | skew | gain | least pm (four loops) | thd | noise | recovery |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | ss, 1.98 V, -20 C, high R and C | 3 | +1.57 % | 0.48 ns | -0.09 dB | 78.2 deg | -70.3 dBc | 199.7 uV | 1.24 us |
+| ff_hot_lv | ff, 1.62 V, 85 C, low R and C | 24 | +0.80 % | 0.49 ns | -0.14 dB | 73.3 deg | -70.0 dBc | 213.0 uV | 1.03 us |
+| ss_cold_low_rc | ss, 1.62 V, -20 C, low R and C | 29 | -1.06 % | 0.76 ns | -0.21 dB | 67.5 deg | -63.2 dBc | 170.2 uV | 1.39 us |
+| ff_hot_high_rc | ff, 1.98 V, 85 C, high R and C | 1 | +0.58 % | 0.37 ns | -0.09 dB | 79.4 deg | -78.7 dBc | 241.5 uV | 1.17 us |
+| ss_hot_high_rc_lv | ss, 1.62 V, 85 C, high R and C | 1 | +2.04 % | 0.73 ns | -0.14 dB | 74.3 deg | -71.2 dBc | 245.1 uV | 2.40 us |
+| ff_hot_high_rc_lv | ff, 1.62 V, 85 C, high R and C | 1 | +0.51 % | 0.49 ns | -0.11 dB | 77.6 deg | -70.8 dBc | 242.2 uV | 1.82 us |
+
+The code is the calibrated code, and the least margin is over the four loops
+at codes 0 and 31. With high R and C at 85 C the calibration ends at code 1,
+the last code before the end of the trim range, for both processes and both
+supplies.
+
+The MIM corners alone (`make cap-corners`, tt transistors and nominal
+resistors, schematic biquad2 before it was drawn, 2026-12-22) move Q of
+biquad2 at code 13 from 1.3280 to 1.3250 (cap high) and 1.3330 (cap low),
+-0.23 % and +0.37 %.
 
 ### Run time
 
-One cal run takes 4.5 minutes of CPU at tt (269 s), 4.4 at ss_cold (262 s)
-and 4.4 at ff_hot (262 s) when it runs beside at most one other simulation,
-measured with `/usr/bin/time` around `signoff sim ... cal --samples 0` on this
-8-core machine. Inside `signoff run`, the seven cal runs (three corners and
-four mismatch samples) run side by side with the other benches and slow each
-other down, and the spec check took 27.7 minutes. The whole CI run took
-28.8 minutes of wall time and 216 minutes of CPU.
+The CI run above took 99.8 minutes of wall time and 176.7 minutes of CPU
+(10538 s user, 61 s system), measured with `/usr/bin/time` around
+`taskset -c 0,1 bash .ci/run` in a fresh clone with `shared/` beside it. That
+is over the 100 CPU minutes that CI is budgeted, and the item stands open in
+`signoff/pending`. The eight cal runs (three corners, four mismatch samples
+and the hot crossing) took 16 to 20 minutes each, because the extracted
+biquad2 holds a device for every drawn finger. The rest of the spec check,
+the faults (266 s) and the whole of `signoff/biquad2.toml` (about 1.5 minutes)
+take the remainder. The solver settings that were tried to shorten the cal
+bench are in `doc/design_notes.rst`.
 
 ## Getting started
 
