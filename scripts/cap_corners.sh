@@ -5,10 +5,11 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/cap_corners
+mkdir -p "$out"
 
 echo "running the ac bench at tt"
-signoff sim signoff/baton_tune.toml ac --corner tt --samples 0 --out "$out/tt" >"$out.tt.log" 2>&1 || {
-    cat "$out.tt.log" >&2
+signoff sim signoff/baton_tune.toml ac --corner tt --samples 0 --out "$out/tt" >"$out/tt.log" 2>&1 || {
+    cat "$out/tt.log" >&2
     exit 1
 }
 deck_dir=$(dirname "$(find "$out/tt" -name run.sp | head -n 1)")

@@ -60,9 +60,9 @@ def element_split(capacitance_ff):
 def fixed_split(name, capacitance_ff, wiring=True):
     """Elements of a fixed part, less the wiring that the layout adds at its node."""
     count, length = element_split(capacitance_ff)
-    wiring = WIRING.get(name, 0.0) if wiring else 0.0
-    if wiring:
-        length = round((capacitance_ff - wiring) / count / (CA * (WIDTH + DW)) - DW, 3)
+    less = WIRING.get(name, 0.0) if wiring else 0.0
+    if less:
+        length = round((capacitance_ff - less) / count / (CA * (WIDTH + DW)) - DW, 3)
     return count, length
 
 
@@ -94,20 +94,18 @@ def netlist(name, nominal_pf, wiring=True):
              "",
              f".subckt carray_{name} top bot c0 c1 c2 c3 c4 vdd vss"]
     for part, capacitance in array_parts(nominal_pf):
-        if part == "fixed":
-            count, length = fixed_split(name, capacitance, wiring)
-        else:
-            count, length = element_split(capacitance)
-        drawn = count * element_capacitance(length)
         lines.append("")
         if part == "fixed":
+            count, length = fixed_split(name, capacitance, wiring)
             less = f" less {WIRING[name]:.1f} fF of wiring" if wiring and WIRING.get(name) else ""
             lines.append(f"* fixed part, {capacitance:.1f} fF{less} as {count} x {length} um")
             bottom = "bot"
         else:
+            count, length = element_split(capacitance)
             bit = int(part[1:])
             lines.append(f"* bit {bit}, {capacitance:.1f} fF as {count} x {length} um")
             bottom = f"plate{bit}"
+        drawn = count * element_capacitance(length)
         for index in range(count):
             lines.append(f"xc{part}_{index} top {bottom} sky130_fd_pr__cap_mim_m3_1 "
                          f"w={WIDTH} l={length}")

@@ -49,9 +49,10 @@ def reference(text):
     parts = [renamed(text, "biquad2", "biquad2_schematic")]
     for name in ARRAYS:
         cell = f"carray_{name}"
-        if not re.search(rf"\s{cell}\s*$", parts[0], re.MULTILINE):
+        parts[0], count = re.subn(rf"(\s){cell}(\s*)$", rf"\g<1>{cell}_nominal\g<2>", parts[0],
+                                  flags=re.MULTILINE)
+        if count == 0:
             raise ShapeError(f"biquad2 holds no {cell}")
-        parts[0] = re.sub(rf"(\s){cell}(\s*)$", rf"\g<1>{cell}_nominal\g<2>", parts[0], flags=re.MULTILINE)
         nominal = carray_netlist.netlist(name, carray_netlist.ARRAYS[name], wiring=False)
         parts.append(renamed(nominal, cell, f"{cell}_nominal"))
     return "".join(parts)
