@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists check-netlists rtl logic chip-clock cases cal bench crossings cap-corners plots test pytest signoff clean
+.PHONY: all netlists check-netlists rtl logic chip-clock cases cal bench crossings cap-corners plots sweep flow test pytest signoff clean
 
 all: netlists rtl
 
@@ -64,6 +64,16 @@ crossings: rtl
 # ac bench with only the MIM capacitors at their corners
 cap-corners:
 	bash scripts/cap_corners.sh
+
+# channel model calibrated over R and C at the typical corner's parameters, outside CI
+SWEEP_JOBS ?= 4
+sweep: rtl
+	signoff sim signoff/baton_tune.toml model --corner tt --samples 0 --out build/sweep/params
+	$(PYTHON) scripts/model_sweep.py build/sweep/params/spec/model/tt/model.params --jobs $(SWEEP_JOBS)
+
+# controller through the stock OpenROAD flow
+flow:
+	bash flow/run_flow.sh
 
 # plots of a cal run, for example make plots RUN=build/signoff/baton_tune/... LABEL="tt, schematic, run of ..."
 plots:
