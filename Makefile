@@ -75,14 +75,17 @@ sweep: rtl
 flow:
 	bash flow/run_flow.sh
 
-# plots of a cal run, for example make plots RUN=build/signoff/baton_tune/... LABEL="tt, schematic, run of ..."
+# plots of cal runs at the three corners, for example after make signoff:
+# make plots LABEL="extracted biquad2, signoff run of ..."
+PLOT_RUNS ?= $(addprefix build/signoff/baton_tune/spec/cal/,tt ss_cold ff_hot)
 plots:
-	$(PYTHON) scripts/plot_cal.py $(RUN) --label "$(LABEL)" --out doc
+	$(PYTHON) scripts/plot_cal.py $(PLOT_RUNS) --names tt ss_cold ff_hot --supplies 1.8 1.62 1.98 \
+	  --label "$(LABEL)" --out doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extract
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -94,6 +97,12 @@ clean:
 	rm -rf build
 
 # drawn biquad2 core, written to build/gds/biquad2.gds
-.PHONY: layout
+.PHONY: layout extract
 layout:
 	$(PYTHON) layout/biquad2.py
+
+# Magic's extraction of the drawn core, each device's parallel fingers merged into one
+# instance with m, so that the transient benches evaluate 119 devices in place of 262
+extract: layout
+	signoff extract signoff/biquad2.toml biquad2
+	$(PYTHON) scripts/merge_fingers.py build/extracted/biquad2.spice --out build/extracted/biquad2_merged.spice

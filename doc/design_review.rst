@@ -96,6 +96,14 @@ plainly where that test does not exist yet.
        biquad2 extracted, its amplifier's crossover falls to 96 to 110 MHz
        (signoff sim runs of 2026-12-22), below the band, while the cal rows
        stay met on the extracted core (``doc/design_notes.rst``).
+       The channel model carries each amplifier's DC gain, crossover and
+       excess phase from the model bench's loop simulations at the same
+       corner, and its pole frequency at codes 0, 13 and 31 stays within
+       0.64 % of the transistors at tt, ss_cold and ff_hot (model bench,
+       ``make signoff`` run of 2026-12-22). The model's calibration ends at
+       the same code as the cal bench at tt and ff_hot (12 and 24). At
+       ss_cold it ends at 3 and the cal bench at 4, the two codes around
+       the crossing there.
    * - R9
      - 20 fF at the virtual ground contradicts the offset budget of the pair.
      - Blocks cal_mismatch
@@ -182,8 +190,13 @@ plainly where that test does not exist yet.
        transistors alike, so model_f0 cannot fail.
      - Blocks the faults check
      - The model fault goes where the model assumes rather than measures.
-     - Not built yet: the model, its bench and its fault stand in
-       ``signoff/pending``.
+     - ``tests/faults/channel_code_order.patch`` reverses the code bus of
+       biquad2 in ``ip/channel.spice``. The model bench measures every block
+       alone and assumes that both biquads take the same code, so under the
+       fault the transistors move and the model does not: at tt, code 13
+       gives 1.858 MHz on transistors and f0_err_pct reads +11.65 %
+       (``signoff sim`` on a patched copy, 2026-12-22). The faults check of
+       ``signoff/baton_tune.toml`` runs it at every corner.
    * - R16
      - The other order of the cells lowers the resistor floor, but not below
        150 uV at every corner.

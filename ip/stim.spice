@@ -16,7 +16,7 @@ xhighinv highb vss vss vdd vdd high sky130_fd_sc_hd__inv_2
 xlowinv lowb vss vss vdd vdd low sky130_fd_sc_hd__inv_2
 
 * signal input mux, open while busy
-* 40 um lvt pair: about 60 Ohm at tt, 160 Ohm at ss_cold, against 20 kOhm of R1
+* 40 um lvt pair: 63 Ohm at tt, 225 Ohm at ss_cold (model bench), against 20 kOhm of R1
 xmuxpn inp busyb sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmuxpp inp busy sp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmuxnn inn busyb sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -192,6 +192,20 @@ def figures(waves, tones, supply):
     }
 
 
+def read_estimates(path):
+    """Code and R(5) after each estimate, from the lines that the cal monitor prints."""
+    found = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*estimate(\d+)_(code|r5) = (-?\d+)\s*", line)
+        if match:
+            found.setdefault(int(match.group(1)), {})[match.group(2)] = int(match.group(3))
+    if not found or sorted(found) != list(range(1, len(found) + 1)):
+        raise ValueError(f"{path}: estimates missing or out of order")
+    if any(set(entry) != {"code", "r5"} for entry in found.values()):
+        raise ValueError(f"{path}: an estimate lacks its code or R(5)")
+    return [(found[index]["code"], found[index]["r5"]) for index in sorted(found)]
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Plots of one cal bench run.
+"""Plots of cal bench runs.
 
-Draws the channel output through the calibration and the multi-tone response
-in signal mode from the cal_waves.txt of a run folder.
+Draws the channel output through the calibration of the first run, and the
+multi-tone response in signal mode and the code after each estimate of every
+run, from the cal_waves.txt and run.log of each run folder.
 """
 
 import argparse
-import math
 import pathlib
 import sys
 
@@ -22,52 +22,81 @@ import cal_post  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("run", help="run folder of the cal bench, holding cal_waves.txt")
-    parser.add_argument("--supply", type=float, default=1.8)
+    parser.add_argument("runs", nargs="+", help="run folders of the cal bench, holding cal_waves.txt and run.log")
+    parser.add_argument("--names", nargs="+", required=True, help="one name a run, such as its corner")
+    parser.add_argument("--supplies", nargs="+", type=float, required=True, help="one supply a run (V)")
     parser.add_argument("--label", required=True, help="run named in the titles")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
+    if not len(arguments.runs) == len(arguments.names) == len(arguments.supplies):
+        parser.error("give one name and one supply for each run")
 
     root = pathlib.Path(__file__).resolve().parents[1]
-    print(f"reading {arguments.run}")
-    waves = cal_post.read_waves(pathlib.Path(arguments.run) / "cal_waves.txt")
     tones = cal_post.read_tones(root / "benches" / "multitone.inc")
-    time = waves["time"]
-    start, done = cal_post.busy_window(time, waves["busy"], arguments.supply)
-    stop = time[-1]
-    gains = cal_post.tone_response(time, waves["vin"], waves["vout"], tones, stop - cal_post.WINDOW_S, stop)
-    f3db = cal_post.cutoff(tones, gains)
     out = pathlib.Path(arguments.out)
+    runs = []
+    for folder, name, supply in zip(arguments.runs, arguments.names, arguments.supplies):
+        print(f"reading {folder}")
+        waves = cal_post.read_waves(pathlib.Path(folder) / "cal_waves.txt")
+        time = waves["time"]
+        start, done = cal_post.busy_window(time, waves["busy"], supply)
+        stop = time[-1]
+        gains = cal_post.tone_response(time, waves["vin"], waves["vout"], tones, stop - cal_post.WINDOW_S, stop)
+        estimates = cal_post.read_estimates(pathlib.Path(folder) / "run.log")
+        runs.append({"name": name, "waves": waves, "start": start, "done": done, "gains": gains,
+                     "f3db": cal_post.cutoff(tones, gains), "estimates": estimates})
 
-    # draw the output through the calibration
+    # draw the output of the first run through the calibration
+    first = runs[0]
+    time = first["waves"]["time"]
     figure, axis = plt.subplots(figsize=(7, 3), dpi=90)
-    axis.plot(time * 1e6, waves["vout"] * 1e3, linewidth=0.3, color="tab:blue")
-    axis.axvspan(start * 1e6, done * 1e6, color="0.9", label="busy")
+    axis.plot(time * 1e6, first["waves"]["vout"] * 1e3, linewidth=0.3, color="tab:blue")
+    axis.axvspan(first["start"] * 1e6, first["done"] * 1e6, color="0.9", label="busy")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("outp - outn (mV)")
-    axis.set_title(f"Calibration, {arguments.label}", fontsize=9)
+    axis.set_title(f"Calibration at {first['name']}, {arguments.label}", fontsize=9)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     path = out / "cal_output.png"
     figure.savefig(path)
     print(f"wrote {path}")
 
-    # draw the signal-mode response
-    magnitude = 20 * np.log10(np.abs(gains) / abs(gains[0]))
-    figure, axis = plt.subplots(figsize=(5, 3), dpi=90)
-    axis.plot(np.array(tones) / 1e6, magnitude, "o-", markersize=3)
+    # draw the signal-mode response of every run
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=90)
+    for run in runs:
+        gains = run["gains"]
+        magnitude = 20 * np.log10(np.abs(gains) / abs(gains[0]))
+        axis.plot(np.array(tones) / 1e6, magnitude, "o-", markersize=3,
+                  label=f"{run['name']}: f-3dB {run['f3db'] / 1e6:.3f} MHz")
     axis.axhline(-3.0103, color="0.5", linewidth=0.5)
-    axis.axvline(f3db / 1e6, color="tab:red", linewidth=0.8, label=f"f-3dB {f3db / 1e6:.3f} MHz")
-    axis.axvline(2.11, color="0.5", linewidth=0.5, linestyle="--", label="2.11 MHz")
+    axis.axvline(2.11, color="0.5", linewidth=0.5, linestyle="--")
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("gain re 200 kHz (dB)")
-    axis.set_title(f"Multi-tone response after calibration, {arguments.label}", fontsize=8)
-    axis.legend(fontsize=8)
+    axis.set_ylabel("gain re lowest tone (dB)")
+    axis.set_title(f"Response after calibration, {arguments.label}", fontsize=8)
+    axis.legend(fontsize=7)
     figure.tight_layout()
     path = out / "cal_response.png"
     figure.savefig(path)
     print(f"wrote {path}")
-    print(f"f3db = {f3db / 1e6:.4f} MHz ({100 * (f3db / cal_post.TARGET_HZ - 1):+.2f} %)")
+
+    # draw the code after each estimate of every run
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=90)
+    for run in runs:
+        codes = [code for code, _ in run["estimates"]]
+        axis.plot(range(1, len(codes) + 1), codes, "o-", markersize=3, label=run["name"])
+    axis.set_xlabel("estimate")
+    axis.set_ylabel("code under test")
+    axis.set_ylim(-1, 32)
+    axis.set_title(f"Calibration trajectory, {arguments.label}", fontsize=8)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    path = out / "cal_trajectory.png"
+    figure.savefig(path)
+    print(f"wrote {path}")
+
+    for run in runs:
+        print(f"{run['name']}: f3db = {run['f3db'] / 1e6:.4f} MHz "
+              f"({100 * (run['f3db'] / cal_post.TARGET_HZ - 1):+.2f} %)")
     return 0
 
 

@@ -135,3 +135,19 @@ def test_swapped_input_and_output_fail():
     waves["vin"], waves["vout"] = waves["vout"], waves["vin"]
     with pytest.raises(cal_post.BenchError):
         cal_post.figures(waves, TONES, SUPPLY)
+
+
+def test_estimates_known_answer_in_order(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("estimate2_code = 8\nestimate1_code = 16\nestimate1_r5 = 5\nnoise\nestimate2_r5 = -3\n")
+    assert cal_post.read_estimates(log) == [(16, 5), (8, -3)]
+
+
+def test_estimates_missing_or_garbled_fail(tmp_path):
+    log = tmp_path / "run.log"
+    for text in ("", "estimate1_code = 16\n", "estimate1_code = 16\nestimate1_r5 = 5\nestimate3_code = 4\nestimate3_r5 = 1\n"):
+        log.write_text(text)
+        with pytest.raises(ValueError):
+            cal_post.read_estimates(log)
+    with pytest.raises(OSError):
+        cal_post.read_estimates(tmp_path / "none.log")

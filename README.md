@@ -25,68 +25,72 @@ cross-correlation at a lag of five chips changes sign.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a fresh clone at commit
-960c74a on 2026-12-22 (the CI run), timed under `taskset -c 0,1`. biquad2 is
-simulated from its extracted layout (capacitance only) in every bench, and
-every other block from its schematic. Rows marked open stand in
-`signoff/pending`.
+The datasheet (`doc/datasheet.md`) holds every row with its minimum, typical
+and maximum over the corners. Every figure below comes from one `make signoff`
+run of 2026-12-22 on the commit that adds the datasheet (the sign-off run).
+biquad2 is simulated from its extracted layout (capacitance only, parallel
+fingers merged) in every bench, and every other block from its schematic.
+Rows marked open stand in `signoff/pending`.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| cal_tt, cutoff error after calibration | within 5 % | +0.36 % | tt | met |
-| cal, cutoff error after calibration | within 5 % | +1.29 % | ss_cold | met |
-| cal_mismatch, 4 samples | within 5 % | +0.41 % | tt sample 4 | met |
-| cal_stretch (stretch) | within 3 % | +1.29 % | ss_cold | met |
-| power, calibration and signal mode | 6.5 mW | 4.10 mW | tt | met |
+| cal_tt, cutoff error after calibration | within 5 % | +0.24 % | tt | met |
+| cal, cutoff error after calibration | within 5 % | -1.65 % | ss_cold | met |
+| cal_mismatch, 4 samples | within 5 % | +0.30 % | tt sample 2 | met |
+| cal_stretch (stretch) | within 3 % | -1.65 % | ss_cold | met |
+| power, calibration and signal mode | 6.5 mW | 4.09 mW | tt | met |
 | gain, passband DC gain | within 0.5 dB | -0.17 dB | ss_cold | met |
 | noise, 10 kHz to 2.11 MHz, estimated from .noise | 150 uV | 212.2 uV | ff_hot | open |
 | thd, 200 kHz, 600 mVpp | -50 dBc | -65.5 dBc | ss_cold | met |
-| thd_mismatch, 4 samples | -50 dBc | -69.6 dBc | tt sample 2 | met |
+| thd_mismatch, 4 samples | -50 dBc | -69.6 dBc | tt sample 4 | met |
 | pm_dm1, codes 0 and 31 | 55 deg | 88.9 deg | ff_hot, code 31 | met |
 | pm_dm2, codes 0 and 31 | 55 deg | 79.0 deg | ff_hot, code 31 | met |
 | pm_cm1, codes 0 and 31 | 55 deg | 78.0 deg | ss_cold, code 0 | met |
 | pm_cm2, codes 0 and 31 | 55 deg | 72.1 deg | ss_cold, code 0 | met |
 | pm_extracted, biquad2 alone, codes 0 and 31 | 55 deg | 72.1 deg | ss_cold, code 0 | met |
+| model_f0, model against transistors | within 3 % | +0.64 % | ss_cold | met |
 | logic_bench, logic_reset | 0 | 0 | Icarus | met |
-| model_f0, flow rows | | | | open, not built |
+| flow_route | 0 | 0 | OpenROAD | met |
+| flow setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.145 ns (hold, fast) | OpenROAD | met |
 
 The project's own rows, from the same run:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| cal_hot_crossing, ss at 1.62 V and 85 C, high R and C | within 5 % | +2.04 % | code 1 | met |
-| stim_skew, strobe clock to stimulus | 1 ns | 0.77 ns | ss_cold | met |
+| cal_hot_crossing, ss at 1.62 V and 85 C, high R and C | within 5 % | +2.12 % | code 1 | met |
+| stim_skew, strobe clock to stimulus | 1 ns | 0.82 ns | ss_cold | met |
 | latch_recovery, outputs held at either rail | 5 us | 2.44 us | ss_cold | met |
 | core_f0_shift, extracted biquad2 against its schematic at code 13 | within 0.3 % | -0.11 % | tt | met |
 
 `signoff/biquad2.toml` passes DRC in the kit's KLayout deck and in Magic's
 full rules, LVS, and the extraction in the same run, and its layout fault is
-caught by LVS. Both planted faults of `signoff/baton_tune.toml` are caught.
+caught by LVS. The three planted faults of `signoff/baton_tune.toml` (a
+circuit fault on the gain row, a connection fault on model_f0 and a logic
+fault on the controller bench) are caught.
 
 The calibration at each corner, from the same run (cal bench):
 
-| corner | code | f-3dB | error | busy power | signal power | skew | lowest tail |
-|---|---|---|---|---|---|---|---|
-| tt | 12 | 2.1176 MHz | +0.36 % | 4.10 mW | 3.79 mW | 0.47 ns | 274 mV |
-| ss_cold | 3 | 2.1371 MHz | +1.29 % | 3.33 mW | 3.11 mW | 0.77 ns | 158 mV |
-| ff_hot | 24 | 2.1297 MHz | +0.93 % | 4.97 mW | 4.56 mW | 0.37 ns | 418 mV |
-| ss_cold at 85 C | 1 | 2.1530 MHz | +2.04 % | 3.75 mW | 3.54 mW | 0.73 ns | 213 mV |
+| corner | code | f-3dB | error | busy power | signal power | skew |
+|---|---|---|---|---|---|---|
+| tt | 12 | 2.1151 MHz | +0.24 % | 4.09 mW | 3.79 mW | 0.50 ns |
+| ss_cold | 4 | 2.0751 MHz | -1.65 % | 3.33 mW | 3.11 mW | 0.82 ns |
+| ff_hot | 24 | 2.1291 MHz | +0.91 % | 4.97 mW | 4.56 mW | 0.40 ns |
+| ss_cold at 85 C | 1 | 2.1548 MHz | +2.12 % | 3.75 mW | 3.54 mW | 0.78 ns |
 
-The four mismatch samples at tt have output offsets of -4.4, +4.8, -3.5 and
-+3.0 mV, and all four calibrate to code 12 (+0.16 to +0.41 %). The skew is
-the delay from the strobe clock edge to the stimulus crossing, and the lowest
-tail is the lower of the two amplifiers' tail voltages during the first
-estimate.
+The four mismatch samples at tt all calibrate to code 12 (+0.26 to +0.30 %).
+The model of the channel, calibrated with the controller at the same corners,
+ends at codes 12, 3 and 24. The model sweep over R and C (`make sweep`,
+`doc/model_sweep.csv`) ends in range within 5 % in all 294 calibrations inside
++-15 % of R and C, with a worst error of +4.26 %.
 
 ![output during the calibration](doc/cal_output.png)
 
 ![multi-tone response after the calibration](doc/cal_response.png)
 
-Both plots are from the tt cal run of the CI run above (biquad2 extracted),
-drawn by `make plots`.
+The plots are from the cal runs of the sign-off run, drawn by `make plots`.
 
 The shape bench simulates the extracted biquad2 beside its schematic with
-whole fixed parts, on one source (tt from the CI run):
+whole fixed parts, on one source (tt, sign-off run):
 
 | corner | code | f0 extracted | f0 schematic | shift | Q extracted | Q schematic |
 |---|---|---|---|---|---|---|
@@ -101,8 +105,8 @@ typical corner only.
 
 The noise row is open after three attempts: the specified resistors alone
 make about 198 uVrms over the band (see `doc/design_notes.rst`). The bench
-prints each amplifier's share, 20.9 uV (biquad1) and 35.2 uV (biquad2) at tt
-in the CI run. In the flat extraction of biquad2 the share counts the devices
+prints each amplifier's share, 20.9 uV (biquad1) and 35.1 uV (biquad2) at tt
+in the sign-off run. In the flat extraction of biquad2 the share counts the devices
 with a terminal on one of the amplifier's inner nets.
 
 ### Crossings
@@ -132,16 +136,11 @@ biquad2 at code 13 from 1.3280 to 1.3250 (cap high) and 1.3330 (cap low),
 
 ### Run time
 
-The CI run above took 99.8 minutes of wall time and 176.7 minutes of CPU
-(10538 s user, 61 s system), measured with `/usr/bin/time` around
-`taskset -c 0,1 bash .ci/run` in a fresh clone with `shared/` beside it. That
-is over the 100 CPU minutes that CI is budgeted, and the item stands open in
-`signoff/pending`. The eight cal runs (three corners, four mismatch samples
-and the hot crossing) took 16 to 20 minutes each, because the extracted
-biquad2 holds a device for every drawn finger. The rest of the spec check,
-the faults (266 s) and the whole of `signoff/biquad2.toml` (about 1.5 minutes)
-take the remainder. The solver settings that were tried to shorten the cal
-bench are in `doc/design_notes.rst`.
+`make signoff` took 82.1 minutes of CPU on an 8-core machine in the sign-off
+run (4864 s user, 61 s system, 16 minutes of wall time). Each cal run takes
+about 6 CPU minutes, after the parallel fingers of the extracted core were
+merged and the cal bench was given ngspice's default trtol and device bypass
+(`doc/design_notes.rst`, cal bench run time).
 
 ## Getting started
 
@@ -166,9 +165,12 @@ To run one bench at one corner while you work:
 
     make bench BENCH=ac CORNER=ss_cold
 
-To draw the biquad2 core into `build/gds/biquad2.gds`:
+To draw the biquad2 core into `build/gds/biquad2.gds`, and to extract it with
+its parallel fingers merged into `build/extracted/biquad2_merged.spice`, the
+netlist that the channel's benches simulate:
 
     make layout
+    make extract
 
 Two runs stay outside CI because they are long. `make crossings` runs every
 bench at the crossings of the specification's ranges (`benches/crossings.toml`),
@@ -291,7 +293,9 @@ extracted core.
 | `layout/` | the klayout.db scripts of the biquad2 core (`biquad2.py`) and its amplifier (`ota.py`) |
 | `rtl/` | the controller `baton_ctrl.sv`, its Icarus testbenches and `run_logic.sh` |
 | `benches/` | ngspice decks for the rows of the specification |
-| `scripts/` | the array netlist generator, the chip-clock model, the cal and noise bench figures, the biquad2 shape bench and the MIM corner run |
+| `model/` | the real-number model of the channel (`baton_channel.sv`) and its testbench |
+| `flow/` | the OpenROAD flow configuration of the controller and the script that runs it |
+| `scripts/` | the array netlist generator, the chip-clock model, the cal and noise bench figures, the biquad2 shape bench, the MIM corner run, the finger merge of the extracted core, the model's parameters, bench and sweep, and the plots |
 | `signoff/` | the two configurations (the channel, and the drawn biquad2 core alone), the locked limits and the pending list |
 | `tests/` | pytest tests, planted faults and their cases |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, design review, design notes, the model sweep table and the plots |
