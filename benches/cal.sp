@@ -60,10 +60,8 @@ cloadn outn 0 2p
 
 .control
 set num_threads=1
-* Put back the default trtol of 7, which XSPICE lowers to 1 for every deck
-* with a code model, and skip device evaluations that would not change. The
-* output at the strobes stays within 0.6 mV of a reltol=1e-4 run.
-set xtrtol=7
+* Skip the evaluation of devices whose terminals have not moved. XSPICE's
+* trtol of 1 stays: with 7 the comparator decided against its input.
 option bypass=1
 run
 let vin = v(inp)-v(inn)
