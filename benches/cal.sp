@@ -60,8 +60,10 @@ cloadn outn 0 2p
 
 .control
 set num_threads=1
-* Skip the evaluation of devices whose terminals have not moved. XSPICE's
-* trtol of 1 stays: with 7 the comparator decided against its input.
+* XSPICE sets trtol to 1 in a deck with code models. A trtol of 2 keeps every
+* comparator decision equal to the sign of its input at the strobe, where 7
+* did not. Bypass skips devices whose terminals have not moved.
+set xtrtol=2
 option bypass=1
 run
 let vin = v(inp)-v(inn)

@@ -13,9 +13,9 @@ save v(vdd) v(outp) v(outn)
 
 * 600 mVpp differential at the output, unit gain
 alter @vsig[sin] = [ 0 0.3 200k ]
-tran 2n 25u 0 2n
+tran 2n 15u 0 2n
 let output = v(outp)-v(outn)
-meas tran swing pp output from=20u to=25u
+meas tran swing pp output from=10u to=15u
 fourier 200k output
 let thd = 20*log10(thd11/100)
 echo "thd_dbc = $&thd"

@@ -215,43 +215,49 @@ samples and the hot crossing) put CI at 176.7 CPU minutes. Run side by side
 over the first 8 us, the extracted deck took 112 s where the schematic took
 76 s, with the same number of time points, because every finger of a drawn
 device is a device of its own in Magic's netlist (262 transistors in 119
-parallel groups). Most time points fall within 2 ns of a clock edge, where
-XSPICE's trtol of 1 holds the step near 50 ps.
+parallel groups). About 104 of the 125 time points of a chip fall within
+4 ns after a clock edge (first 12 us at tt), where XSPICE's trtol of 1 holds
+the step near 50 ps.
 
-Three changes now bring a whole cal run at tt to about 6 CPU minutes
-(``signoff sim`` runs of 2026-12-22 on this machine, three at a time):
+Three changes now bring a whole cal run to about 7.4 CPU minutes at each
+corner (``signoff sim`` runs of 2026-12-22 on this machine, three to five at a
+time):
 
 - ``make extract`` merges the parallel fingers of Magic's netlist into one
   device each, with ``m`` and ``mult`` so that the current and the kit's
   mismatch both scale with the finger count (``scripts/merge_fingers.py``),
   and the configuration simulates that netlist. The shape bench gives the
-  same pole shift at code 13 as before (-0.11 %). 11.4 minutes.
-- ``set xtrtol=7`` puts back ngspice's default trtol. 7.1 minutes.
+  same pole shift at code 13 as before (-0.11 %). Over the first 12 us at tt
+  the run took 81 s in place of 109 s, and a whole run 11.4 minutes.
 - ``option bypass=1`` skips the evaluation of devices whose terminals have
-  not moved. 5.9 minutes.
+  not moved. 10.2 minutes at tt.
+- ``set xtrtol=2`` raises the trtol that XSPICE sets to 1 in a deck with
+  code models. 7.4 minutes.
 
-Over the first 12 us at tt, against a run at reltol=1e-4, the differential
-output at the 84 strobes differs by at most 0.09 mV with the default
-settings, 0.25 mV with xtrtol=7 and 0.59 mV with both changes. In whole runs
-at tt the ten estimates agree except the fifth, where R(5) at code 11 reads
--1 with the default settings and +1 with the changes, and all three runs end
-at code 12.
+The check on these settings is the comparator itself. The R(5) that the
+controller accumulates must equal, in all ten estimates, the R(5) computed
+from the sign of the differential output at each strobe and the chip five
+strobes back. It does at tt, ss_cold and ff_hot with all three changes, and
+the calibration ends at codes 12, 3 and 24, as with a trtol of 1.
+
+The thd bench ran 25 us and took its Fourier window from 20 to 25 us. It now
+runs 15 us with the window from 10 to 15 us, and THD moves by less than
+0.001 dB at tt and ss_cold.
 
 These were tried and not kept:
 
+- ``set xtrtol=7``, ngspice's default trtol: 7.1 minutes at tt, but the
+  comparator then decides against its input. At tt one decision in the fifth
+  estimate goes the wrong way at -2.2 mV. At ss_cold the first search reads
+  R(5) of 25, 7, 5, -5 and -3 where the strobed output gives 21, 5, 1, -1 and
+  1, and the calibration ends at code 4 in place of 3. With source clock
+  edges of 1 ns, decisions at 16 mV went the wrong way and tt ended at code
+  10 (+5.44 %). With a trtol of 1 the 1 ns edges change nothing at tt.
 - ``.options klu`` at tt (schematic): slower than the default solver, 11.8
   CPU minutes and not finished against 10.5 for a whole run with the default.
 - ``method=gear``: 28 % slower over the first 12 us.
-- ``vntol=1e-5 abstol=1e-10`` on top of the two settings above: 10 % faster,
-  not worth a looser absolute tolerance.
-- Source clock edges of 1 ns in place of 0.1 ns, before the bench's kit
-  buffer: 20 % faster over the first 12 us, but in the whole run at tt the
-  second, complemented search ended at code 8 in place of 12 and the
-  calibration at code 10, +5.44 % (``make signoff`` of 2026-12-22, not kept).
-  The buffer's output edge hardly changes, so the cause is not settled.
-  Near the crossing R(5) moves by about one count per code, so a decision
-  or two that flip at the strobe move the result by a code or more. The bench
-  keeps the 0.1 ns edges, with which the calibration was built and measured.
+- ``vntol=1e-5 abstol=1e-10``: 10 % faster over the first 12 us, not kept
+  without a check of the decisions.
 
 Nulling resistor too short for Magic's rules
 --------------------------------------------

@@ -20,6 +20,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import cal_post  # noqa: E402
 
 
+def save(figure, axis, title, path, fontsize=8):
+    """Title, legend and file of one plot."""
+    axis.set_title(title, fontsize=fontsize)
+    axis.legend(loc="best", fontsize=fontsize - 1)
+    figure.tight_layout()
+    figure.savefig(path)
+    print(f"wrote {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs", nargs="+", help="run folders of the cal bench, holding cal_waves.txt and run.log")
@@ -54,12 +63,7 @@ def main():
     axis.axvspan(first["start"] * 1e6, first["done"] * 1e6, color="0.9", label="busy")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("outp - outn (mV)")
-    axis.set_title(f"Calibration at {first['name']}, {arguments.label}", fontsize=9)
-    axis.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    path = out / "cal_output.png"
-    figure.savefig(path)
-    print(f"wrote {path}")
+    save(figure, axis, f"Calibration at {first['name']}, {arguments.label}", out / "cal_output.png", 9)
 
     # draw the signal-mode response of every run
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=90)
@@ -72,12 +76,7 @@ def main():
     axis.axvline(2.11, color="0.5", linewidth=0.5, linestyle="--")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain re lowest tone (dB)")
-    axis.set_title(f"Response after calibration, {arguments.label}", fontsize=8)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    path = out / "cal_response.png"
-    figure.savefig(path)
-    print(f"wrote {path}")
+    save(figure, axis, f"Response after calibration, {arguments.label}", out / "cal_response.png")
 
     # draw the code after each estimate of every run
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=90)
@@ -85,14 +84,9 @@ def main():
         codes = [code for code, _ in run["estimates"]]
         axis.plot(range(1, len(codes) + 1), codes, "o-", markersize=3, label=run["name"])
     axis.set_xlabel("estimate")
-    axis.set_ylabel("code under test")
+    axis.set_ylabel("code of the estimate")
     axis.set_ylim(-1, 32)
-    axis.set_title(f"Calibration trajectory, {arguments.label}", fontsize=8)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    path = out / "cal_trajectory.png"
-    figure.savefig(path)
-    print(f"wrote {path}")
+    save(figure, axis, f"Calibration trajectory, {arguments.label}", out / "cal_trajectory.png")
 
     for run in runs:
         print(f"{run['name']}: f3db = {run['f3db'] / 1e6:.4f} MHz "
