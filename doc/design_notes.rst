@@ -238,7 +238,12 @@ The check on these settings is the comparator itself. The R(5) that the
 controller accumulates must equal, in all ten estimates, the R(5) computed
 from the sign of the differential output at each strobe and the chip five
 strobes back. It does at tt, ss_cold and ff_hot with all three changes, and
-the calibration ends at codes 12, 3 and 24, as with a trtol of 1.
+the calibration ends at codes 12, 3 and 24, as with a trtol of 1. In the CI
+run at commit c2aa182 it also holds for the hot crossing and for mismatch
+samples 1, 2 and 4. Sample 3 reads -1 where the strobed output gives +1 in
+the fifth estimate, and -3 for -1 in the ninth, and a run of the same sample
+at a trtol of 1 reads the same values, so those decisions follow the
+comparator's own offset in that sample.
 
 The thd bench ran 25 us and took its Fourier window from 20 to 25 us. It now
 runs 15 us with the window from 10 to 15 us, and THD moves by less than

@@ -172,11 +172,13 @@ plainly where that test does not exist yet.
        2-core machine.
      - Blocks CI
      - CI is held to 100 CPU minutes.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` on 2026-12-22: 99.8
-       minutes of wall time and 176.7 CPU minutes, over the budget, which
-       stands open in ``signoff/pending``. KLU was slower on the cal bench,
-       and a looser trtol changed the code at ss_cold, so neither is used
-       (``doc/design_notes.rst``).
+     - ``.ci/run`` timed under ``taskset -c 0,1`` on 2026-12-22, at commit
+       c2aa182: 49.2 minutes of wall time and 92.8 CPU minutes, within the
+       budget. The channel benches simulate the extracted core with its
+       parallel fingers merged, and the cal bench runs with device bypass
+       and a trtol of 2, checked against the comparator's decisions at every
+       corner (``doc/design_notes.rst``). The same run at trtol 7 made wrong
+       decisions and is not used.
    * - R14
      - A gain fault planted in biquad2's schematic is not simulated once
        biquad2 has its layout key.

@@ -26,18 +26,19 @@ cross-correlation at a lag of five chips changes sign.
 ## Results
 
 The datasheet (`doc/datasheet.md`) holds every row with its minimum, typical
-and maximum over the corners. Every figure below comes from one `make signoff`
-run of 2026-12-22 on the commit that adds the datasheet (the sign-off run).
+and maximum over the corners. Every figure below comes from one `.ci/run` in a
+fresh clone at commit c2aa182 on 2026-12-22 (the CI run), timed under
+`taskset -c 0,1`.
 biquad2 is simulated from its extracted layout (capacitance only, parallel
 fingers merged) in every bench, and every other block from its schematic.
 Rows marked open stand in `signoff/pending`.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| cal_tt, cutoff error after calibration | within 5 % | +0.24 % | tt | met |
-| cal, cutoff error after calibration | within 5 % | -1.65 % | ss_cold | met |
-| cal_mismatch, 4 samples | within 5 % | +0.30 % | tt sample 2 | met |
-| cal_stretch (stretch) | within 3 % | -1.65 % | ss_cold | met |
+| cal_tt, cutoff error after calibration | within 5 % | +0.34 % | tt | met |
+| cal, cutoff error after calibration | within 5 % | +1.36 % | ss_cold | met |
+| cal_mismatch, 4 samples | within 5 % | +0.41 % | tt sample 2 | met |
+| cal_stretch (stretch) | within 3 % | +1.36 % | ss_cold | met |
 | power, calibration and signal mode | 6.5 mW | 4.09 mW | tt | met |
 | gain, passband DC gain | within 0.5 dB | -0.17 dB | ss_cold | met |
 | noise, 10 kHz to 2.11 MHz, estimated from .noise | 150 uV | 212.2 uV | ff_hot | open |
@@ -57,8 +58,8 @@ The project's own rows, from the same run:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| cal_hot_crossing, ss at 1.62 V and 85 C, high R and C | within 5 % | +2.12 % | code 1 | met |
-| stim_skew, strobe clock to stimulus | 1 ns | 0.82 ns | ss_cold | met |
+| cal_hot_crossing, ss at 1.62 V and 85 C, high R and C | within 5 % | +1.97 % | code 1 | met |
+| stim_skew, strobe clock to stimulus | 1 ns | 0.78 ns | ss_cold | met |
 | latch_recovery, outputs held at either rail | 5 us | 2.44 us | ss_cold | met |
 | core_f0_shift, extracted biquad2 against its schematic at code 13 | within 0.3 % | -0.11 % | tt | met |
 
@@ -72,14 +73,14 @@ The calibration at each corner, from the same run (cal bench):
 
 | corner | code | f-3dB | error | busy power | signal power | skew |
 |---|---|---|---|---|---|---|
-| tt | 12 | 2.1151 MHz | +0.24 % | 4.09 mW | 3.79 mW | 0.50 ns |
-| ss_cold | 4 | 2.0751 MHz | -1.65 % | 3.33 mW | 3.11 mW | 0.82 ns |
-| ff_hot | 24 | 2.1291 MHz | +0.91 % | 4.97 mW | 4.56 mW | 0.40 ns |
-| ss_cold at 85 C | 1 | 2.1548 MHz | +2.12 % | 3.75 mW | 3.54 mW | 0.78 ns |
+| tt | 12 | 2.1171 MHz | +0.34 % | 4.09 mW | 3.79 mW | 0.48 ns |
+| ss_cold | 3 | 2.1386 MHz | +1.36 % | 3.33 mW | 3.11 mW | 0.78 ns |
+| ff_hot | 24 | 2.1291 MHz | +0.91 % | 4.97 mW | 4.56 mW | 0.38 ns |
+| ss_cold at 85 C | 1 | 2.1516 MHz | +1.97 % | 3.74 mW | 3.54 mW | 0.73 ns |
 
-The four mismatch samples at tt all calibrate to code 12 (+0.26 to +0.30 %).
+The four mismatch samples at tt all calibrate to code 12 (+0.19 to +0.41 %).
 The model of the channel, calibrated with the controller at the same corners,
-ends at codes 12, 3 and 24. The model sweep over R and C (`make sweep`,
+ends at the same codes, 12, 3 and 24. The model sweep over R and C (`make sweep`,
 `doc/model_sweep.csv`) ends in range within 5 % in all 294 calibrations inside
 +-15 % of R and C, with a worst error of +4.26 %.
 
@@ -87,10 +88,10 @@ ends at codes 12, 3 and 24. The model sweep over R and C (`make sweep`,
 
 ![multi-tone response after the calibration](doc/cal_response.png)
 
-The plots are from the cal runs of the sign-off run, drawn by `make plots`.
+The plots are from the cal runs of the CI run, drawn by `make plots`.
 
 The shape bench simulates the extracted biquad2 beside its schematic with
-whole fixed parts, on one source (tt, sign-off run):
+whole fixed parts, on one source (tt, CI run):
 
 | corner | code | f0 extracted | f0 schematic | shift | Q extracted | Q schematic |
 |---|---|---|---|---|---|---|
@@ -106,7 +107,7 @@ typical corner only.
 The noise row is open after three attempts: the specified resistors alone
 make about 198 uVrms over the band (see `doc/design_notes.rst`). The bench
 prints each amplifier's share, 20.9 uV (biquad1) and 35.1 uV (biquad2) at tt
-in the sign-off run. In the flat extraction of biquad2 the share counts the devices
+in the CI run. In the flat extraction of biquad2 the share counts the devices
 with a terminal on one of the amplifier's inner nets.
 
 ### Crossings
@@ -136,10 +137,14 @@ biquad2 at code 13 from 1.3280 to 1.3250 (cap high) and 1.3330 (cap low),
 
 ### Run time
 
-`make signoff` took 82.1 minutes of CPU on an 8-core machine in the sign-off
-run (4864 s user, 61 s system, 16 minutes of wall time). Each cal run takes
-about 6 CPU minutes, after the parallel fingers of the extracted core were
-merged and the cal bench was given ngspice's default trtol and device bypass
+The CI run took 49.2 minutes of wall time and 92.8 minutes of CPU (5509 s
+user, 57 s system), measured with `/usr/bin/time` around
+`CI=true taskset -c 0,1 bash .ci/run` in a fresh clone with `shared/` beside
+it, within the 100 CPU minutes that CI is budgeted. A `signoff run --release`
+of both configurations ran on the other six cores during part of it. The
+eight cal runs take most of the time. One costs about 7.4 CPU minutes in a
+`signoff sim` run, after the parallel fingers of the extracted core were
+merged and the cal bench was given device bypass and a trtol of 2
 (`doc/design_notes.rst`, cal bench run time).
 
 ## Getting started

@@ -111,8 +111,8 @@ at any time, and the signal path is disconnected while `busy` is high.
 
 ## Characteristics
 
-Every figure in this section comes from one `make signoff` run of
-2026-12-22 on the commit that adds this datasheet (the sign-off run). biquad2
+Every figure in this section comes from one `.ci/run` in a fresh clone at
+commit c2aa182 on 2026-12-22 (the CI run), unless a table names another run. biquad2
 is simulated from its extracted layout (Magic's netlist, capacitance only,
 parallel fingers merged), and every other block from its schematic with
 junction areas and estimated wire loads. The model rows come from the
@@ -123,10 +123,10 @@ codes that a row names.
 
 | row | limit | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| cal_tt, cutoff error after calibration | -5 to 5 | | +0.24 | | % | extracted biquad2, cal bench |
-| cal, cutoff error after calibration | -5 to 5 | -1.65 | +0.24 | +0.91 | % | extracted biquad2, cal bench |
-| cal_mismatch, 4 samples at tt | -5 to 5 | +0.26 | | +0.30 | % | extracted biquad2, cal bench |
-| cal_stretch (stretch) | -3 to 3 | -1.65 | +0.24 | +0.91 | % | extracted biquad2, cal bench |
+| cal_tt, cutoff error after calibration | -5 to 5 | | +0.34 | | % | extracted biquad2, cal bench |
+| cal, cutoff error after calibration | -5 to 5 | +0.34 | +0.34 | +1.36 | % | extracted biquad2, cal bench |
+| cal_mismatch, 4 samples at tt | -5 to 5 | +0.19 | | +0.41 | % | extracted biquad2, cal bench |
+| cal_stretch (stretch) | -3 to 3 | +0.34 | +0.34 | +1.36 | % | extracted biquad2, cal bench |
 | power, calibration (larger mode) | at most 6.5 | | 4.09 | | mW | extracted biquad2, cal bench |
 | gain, passband DC gain | -0.5 to 0.5 | -0.17 | -0.11 | -0.11 | dB | extracted biquad2, ac bench |
 | noise, 10 kHz to 2.11 MHz, estimated from .noise | at most 150 | 195.4 | 203.5 | 212.2 | uVrms | extracted biquad2, noise bench |
@@ -144,8 +144,8 @@ codes that a row names.
 | flow_hold_slow, 5 % derate | at least 0 | | 0.359 | | ns | OpenROAD flow, ss_n40C_1v60 |
 | flow_setup_fast, 5 % derate | at least 0 | | 29.62 | | ns | OpenROAD flow, ff_n40C_1v95 |
 | flow_hold_fast, 5 % derate | at least 0 | | 0.145 | | ns | OpenROAD flow, ff_n40C_1v95 |
-| cal_hot_crossing, ss, 1.62 V, 85 C, high R and C | -5 to 5 | | +2.12 | | % | extracted biquad2, cal bench |
-| stim_skew, strobe clock to stimulus | at most 1 | 0.40 | 0.50 | 0.82 | ns | extracted biquad2, cal bench |
+| cal_hot_crossing, ss, 1.62 V, 85 C, high R and C | -5 to 5 | | +1.97 | | % | extracted biquad2, cal bench |
+| stim_skew, strobe clock to stimulus | at most 1 | 0.38 | 0.48 | 0.78 | ns | extracted biquad2, cal bench |
 | latch_recovery, outputs held at either rail | at most 5 | 0.21 | 1.10 | 2.44 | us | schematic, recover bench |
 | core_f0_shift, extracted biquad2 against its schematic, code 13 | -0.3 to 0.3 | | -0.11 | | % | extracted biquad2, shape bench |
 
@@ -158,21 +158,23 @@ The specified 20 kOhm resistors alone give about 198 uVrms over the band, and
 three recorded attempts (as built, the cells swapped, a quieter second
 amplifier) did not bring it under the limit (`doc/design_notes.rst`). The
 noise of this clocked circuit is an estimate from `.noise` with the channel
-in signal mode.
+in signal mode. A `signoff run --release` of both configurations at commit
+c2aa182 ended in SIGNOFF PASS for biquad2 and failed for the channel on this
+row alone.
 
 ### Calibration at each corner
 
-From the cal bench of the sign-off run (extracted biquad2):
+From the cal bench of the CI run (extracted biquad2):
 
 | corner | code | f-3dB | error | power, calibrating | power, signal mode | skew |
 |---|---|---|---|---|---|---|
-| tt | 12 | 2.1151 MHz | +0.24 % | 4.09 mW | 3.79 mW | 0.50 ns |
-| ss_cold | 4 | 2.0751 MHz | -1.65 % | 3.33 mW | 3.11 mW | 0.82 ns |
-| ff_hot | 24 | 2.1291 MHz | +0.91 % | 4.97 mW | 4.56 mW | 0.40 ns |
-| ss_cold at 85 C | 1 | 2.1548 MHz | +2.12 % | 3.75 mW | 3.54 mW | 0.78 ns |
+| tt | 12 | 2.1171 MHz | +0.34 % | 4.09 mW | 3.79 mW | 0.48 ns |
+| ss_cold | 3 | 2.1386 MHz | +1.36 % | 3.33 mW | 3.11 mW | 0.78 ns |
+| ff_hot | 24 | 2.1291 MHz | +0.91 % | 4.97 mW | 4.56 mW | 0.38 ns |
+| ss_cold at 85 C | 1 | 2.1516 MHz | +1.97 % | 3.74 mW | 3.54 mW | 0.73 ns |
 
 The four mismatch samples at tt have output offsets of +0.3, +4.9, +2.9 and
--0.6 mV, and all four calibrate to code 12 (+0.26 to +0.30 %).
+-0.6 mV, and all four calibrate to code 12 (+0.19 to +0.41 %).
 
 ![response after calibration](cal_response.png)
 
@@ -180,8 +182,7 @@ The four mismatch samples at tt have output offsets of +0.3, +4.9, +2.9 and
 
 ![output during the calibration at tt](cal_output.png)
 
-The three plots are drawn by `make plots` from the cal runs of the sign-off
-run.
+The three plots are drawn by `make plots` from the cal runs of the CI run.
 
 ### Crossings
 
@@ -206,12 +207,12 @@ with its resistors, its arrays at the code, and an amplifier with its DC gain,
 loop crossover and excess phase, the stimulus with its source resistance and
 levels, and the comparator as a sign with its offset. The model bench measures
 every parameter at the corner, compares the pole frequency with the
-transistors, and calibrates the model with `baton_ctrl`. From the sign-off run:
+transistors, and calibrates the model with `baton_ctrl`. From the CI run:
 
 | corner | f-3dB model / transistors, code 0 | code 13 | code 31 | worst | model code | cal bench code |
 |---|---|---|---|---|---|---|
 | tt | 2.9523 / 2.9579 MHz | 2.0747 / 2.0737 MHz | 1.4700 / 1.4674 MHz | -0.19 % | 12 | 12 |
-| ss_cold | 2.3600 / 2.3615 MHz | 1.6518 / 1.6431 MHz | 1.1688 / 1.1614 MHz | +0.64 % | 3 | 4 |
+| ss_cold | 2.3600 / 2.3615 MHz | 1.6518 / 1.6431 MHz | 1.1688 / 1.1614 MHz | +0.64 % | 3 | 3 |
 | ff_hot | 3.7805 / 3.8030 MHz | 2.6721 / 2.6739 MHz | 1.8977 / 1.8971 MHz | -0.59 % | 24 | 24 |
 
 The model code is where R(5) of the model changes sign, which is also the
@@ -249,7 +250,7 @@ resistance, which that behavioural model leaves out.
 on sky130hd (`make flow`, 80 ns clock, 5 % derate, slow corner
 ss_n40C_1v60, fast corner ff_n40C_1v95) it routes with no violation and keeps
 17.42 ns of setup and 0.359 ns of hold slack at the slow corner, and 29.62 ns
-and 0.145 ns at the fast corner (sign-off run). The flow extracts one nominal
+and 0.145 ns at the fast corner (CI run). The flow extracts one nominal
 RC for both corners. Its self-checking testbench calibrates the model at RC
 products from 0.62 to 1.55 with `chop` high and low and checks the code, `oor`
 and `done` against the model's own best code, beside scripted decision cases.
