@@ -100,10 +100,8 @@ plainly where that test does not exist yet.
        excess phase from the model bench's loop simulations at the same
        corner, and its pole frequency at codes 0, 13 and 31 stays within
        0.64 % of the transistors at tt, ss_cold and ff_hot (model bench,
-       ``make signoff`` run of 2026-12-22). The model's calibration ends at
-       the same code as the cal bench at tt and ff_hot (12 and 24). At
-       ss_cold it ends at 3 and the cal bench at 4, the two codes around
-       the crossing there.
+       CI run of commit c2aa182). The model's calibration ends at the same
+       code as the cal bench at all three corners (12, 3 and 24).
    * - R9
      - 20 fF at the virtual ground contradicts the offset budget of the pair.
      - Blocks cal_mismatch
