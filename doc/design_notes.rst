@@ -396,10 +396,10 @@ Comparator decisions near zero input
 The model bench measures the comparator's offset with a slow ramp at its input
 and a 5 ns maximum step. At ss_cold, inputs of plus and minus 3 mV gave wrong
 decisions with the simulator's default tolerances, and the offset search had to
-bracket wider to converge. The cal bench uses the same step, and the decisions
-that it makes within a few millivolts of zero are as uncertain. Those are the
-chips where the correlation is nearly balanced, so they move the calibrated
-code by at most one step where two codes bracket the crossing almost equally.
+bracket wider to converge. In the cal bench the smallest strobed outputs are
+a few millivolts, and there every decision at tt, ss_cold and ff_hot follows
+the sign of the output (see the cal bench run time above), so the ramp's
+error was not seen in the calibration.
 
 Mux resistance at ss_cold
 -------------------------
