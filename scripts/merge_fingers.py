@@ -6,6 +6,7 @@ import pathlib
 import sys
 
 GEOMETRY = ("ad", "as", "pd", "ps")
+SWAPPED = ("as", "ad", "ps", "pd")
 
 
 class MergeError(Exception):
@@ -43,7 +44,6 @@ def merge(lines):
     """Lines with each group of parallel equal fingers written as one device with m and mult, and
     the counts of fingers and devices."""
     groups = {}
-    order = []
     out = []
     for line in lines:
         device = parse_device(line)
@@ -54,7 +54,6 @@ def merge(lines):
         key = (device["model"], device["gate"], device["bulk"], pair, device["params"]["w"], device["params"]["l"])
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(device)
 
@@ -70,12 +69,9 @@ def merge(lines):
         # sum each terminal's diffusion over the fingers, then share it out per finger
         totals = {name: 0.0 for name in GEOMETRY}
         for finger in fingers:
-            same = finger["drain"] == first["drain"]
-            params = finger["params"]
-            totals["ad"] += params.get("ad" if same else "as", 0.0)
-            totals["pd"] += params.get("pd" if same else "ps", 0.0)
-            totals["as"] += params.get("as" if same else "ad", 0.0)
-            totals["ps"] += params.get("ps" if same else "pd", 0.0)
+            names = GEOMETRY if finger["drain"] == first["drain"] else SWAPPED
+            for name, own in zip(GEOMETRY, names):
+                totals[name] += finger["params"].get(own, 0.0)
         params = {"w": first["params"]["w"], "l": first["params"]["l"]}
         params.update({name: totals[name] / count for name in GEOMETRY})
         text = " ".join(f"{name}={value:.6g}" for name, value in params.items())
