@@ -69,7 +69,7 @@ cap-corners:
 SWEEP_JOBS ?= 4
 sweep: rtl
 	signoff sim signoff/baton_tune.toml model --corner tt --samples 0 --out build/sweep/params
-	$(PYTHON) scripts/model_sweep.py build/sweep/params/spec/model/tt/model.params --jobs $(SWEEP_JOBS)
+	$(PYTHON) model/model_sweep.py build/sweep/params/spec/model/tt/model.params --jobs $(SWEEP_JOBS)
 
 # controller through the stock OpenROAD flow
 flow:

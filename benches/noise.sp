@@ -30,7 +30,7 @@ let expected = sqrt(4*1.380649e-23*($temp+273.15)*$resistance_ohm)
 let ratio = onoise_spectrum[1]/expected
 echo "res_noise_ratio = $&ratio"
 
-* device contributions for scripts/noise_post.py
+* device contributions for benches/noise_post.py
 setplot noise2
 set filetype=ascii
 write noise_devices.raw

@@ -48,7 +48,7 @@ fi
 
 # Calibrations around the channel model at the specification's nominal values
 sources=(model/tb_model.sv model/baton_channel.sv rtl/baton_ctrl.sv)
-if python3 scripts/model_nominal.py "$build/nominal.params" &&
+if python3 model/model_nominal.py "$build/nominal.params" &&
     run_bench tb_model failures +params="$build/nominal.params" +mode=ctrl; then
     failures=$((failures + value))
 else

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("cal_post", ROOT / "scripts" / "cal_post.py")
+spec = importlib.util.spec_from_file_location("cal_post", ROOT / "benches" / "cal_post.py")
 cal_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cal_post)
 

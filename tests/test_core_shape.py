@@ -6,7 +6,7 @@ import pathlib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("core_shape", ROOT / "scripts" / "core_shape.py")
+spec = importlib.util.spec_from_file_location("core_shape", ROOT / "benches" / "core_shape.py")
 shape = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(shape)
 

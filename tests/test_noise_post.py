@@ -7,7 +7,7 @@ import pathlib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("noise_post", ROOT / "scripts" / "noise_post.py")
+spec = importlib.util.spec_from_file_location("noise_post", ROOT / "benches" / "noise_post.py")
 noise_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(noise_post)
 

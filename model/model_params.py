@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 import model_network  # noqa: E402
 
 FREQUENCY = 2.11e6
@@ -469,7 +469,7 @@ def measure_offset(log, supply):
 def write_params(path, values):
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     lines = [f"# channel model parameters at corner {corner}, {values['vdd']:g} V, {values['temp']:g} C",
-             "# measured by scripts/model_params.py, SI units"]
+             "# measured by model/model_params.py, SI units"]
     lines += [f"{name} {value:.9g}" for name, value in ordered(values)]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 

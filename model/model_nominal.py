@@ -72,7 +72,7 @@ def main():
         print(f"model_nominal: {error}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["# nominal channel model, written by scripts/model_nominal.py"]
+    lines = ["# nominal channel model, written by model/model_nominal.py"]
     lines += [f"{name} {value:.9g}" for name, value in values.items()]
     args.out.write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}", file=sys.stderr)

@@ -279,7 +279,7 @@ The drawn wiring adds capacitance at X, between out and sum, and on the plates
 of the bits that are off. The fixed parts of the two biquad2 arrays leave that
 out (473 fF of C1 and 14.2 fF of C2, `scripts/carray_netlist.py`), so that the
 extracted core matches the schematic with whole fixed parts at code 13 and tt.
-The shape bench (`scripts/core_shape.py`) simulates both side by side in every
+The shape bench (`benches/core_shape.py`) simulates both side by side in every
 run and prints f0 and Q at codes 0, 13 and 31.
 
 `signoff/biquad2.toml` signs the core off on its own: DRC in the kit's KLayout
