@@ -18,7 +18,7 @@ echo "gain_db = $&gain"
 destroy
 
 * biquad2 pole frequency and Q at both ends and the middle of the code
-foreach code 0 13 31
+foreach code 0 26 63
   .include $ROOT/benches/set_code.inc
   ac dec 200 100k 10meg
   let shape = -(v(outp)-v(outn))/(v(xdut.mid1p)-v(xdut.mid1n))

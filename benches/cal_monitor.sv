@@ -7,11 +7,12 @@ module cal_monitor (
     input  logic       rst_n,
     input  logic       start,
     input  logic       chop,
+    input  logic       fine,
     input  logic       d,
     output logic       chip,
     output logic       busy,
     output logic       cmp_en,
-    output logic [4:0] code,
+    output logic [5:0] code,
     output logic       done,
     output logic       oor
 );

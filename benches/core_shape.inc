@@ -17,15 +17,17 @@ vcode1 code1 0 dc 0
 vcode2 code2 0 dc 0
 vcode3 code3 0 dc 0
 vcode4 code4 0 dc 0
+vcode5 code5 0 dc 0
 xdrv0 code0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
 xdrv1 code1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
 xdrv2 code2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
 xdrv3 code3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_1
 xdrv4 code4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_1
+xdrv5 code5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_1
 
 * the two cores, loops closed, each loaded by 2 pF per side
-xdrawn inp inn xdp xdn outdp outdn outdp outdn sumdp sumdn sumdp sumdn c0 c1 c2 c3 c4 vocm ib1 vdd 0 biquad2
-xschematic inp inn xsp xsn outsp outsn outsp outsn sumsp sumsn sumsp sumsn c0 c1 c2 c3 c4 vocm ib2 vdd 0 biquad2_schematic
+xdrawn inp inn xdp xdn outdp outdn outdp outdn sumdp sumdn sumdp sumdn c0 c1 c2 c3 c4 c5 vocm ib1 vdd 0 biquad2
+xschematic inp inn xsp xsn outsp outsn outsp outsn sumsp sumsn sumsp sumsn c0 c1 c2 c3 c4 c5 vocm ib2 vdd 0 biquad2_schematic
 cloaddp outdp 0 2p
 cloaddn outdn 0 2p
 cloadsp outsp 0 2p

@@ -13,12 +13,14 @@ vcode0 code0 0 {vdd*(code-2*floor(code/2))}
 vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 code4 0 {vdd*floor(code/16)}
+vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vcode5 code5 0 {vdd*floor(code/32)}
 xdrv0 code0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
 xdrv1 code1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
 xdrv2 code2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
 xdrv3 code3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_1
 xdrv4 code4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_1
+xdrv5 code5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_1
 xdrvchip 0 0 0 vdd vdd chip sky130_fd_sc_hd__buf_1
 xdrvbusy 0 0 0 vdd vdd busy sky130_fd_sc_hd__buf_1
 xdrven 0 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_1
@@ -27,8 +29,8 @@ xclkbuf clk 0 0 vdd vdd clkb sky130_fd_sc_hd__clkbuf_4
 
 * the channel's blocks, each amplifier opened at its inputs and at its outputs
 xstim inp inn sp sn x1p x1n chip busy clkb vdd 0 stim
-xbiquad1 sp sn x1p x1n mid1p mid1n drive1p drive1n sum1p sum1n g1p g1n c0 c1 c2 c3 c4 vocm ib1 vdd 0 biquad1
-xbiquad2 mid1p mid1n x2p x2n outp outn drive2p drive2n sum2p sum2n g2p g2n c0 c1 c2 c3 c4 vocm ib2 vdd 0 biquad2
+xbiquad1 sp sn x1p x1n mid1p mid1n drive1p drive1n sum1p sum1n g1p g1n c0 c1 c2 c3 c4 c5 vocm ib1 vdd 0 biquad1
+xbiquad2 mid1p mid1n x2p x2n outp outn drive2p drive2n sum2p sum2n g2p g2n c0 c1 c2 c3 c4 c5 vocm ib2 vdd 0 biquad2
 xcmp outp outn clkb cmp_en d vdd 0 cmp
 xdload d 0 0 vdd vdd dbuf sky130_fd_sc_hd__buf_1
 cloadp outp 0 2p

@@ -18,17 +18,19 @@ vcode1 code1 0 dc 0
 vcode2 code2 0 dc 0
 vcode3 code3 0 dc 0
 vcode4 code4 0 dc 0
+vcode5 code5 0 dc 0
 xdrv0 code0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
 xdrv1 code1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
 xdrv2 code2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
 xdrv3 code3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_1
 xdrv4 code4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_1
+xdrv5 code5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_1
 xdrvchip 0 0 0 vdd vdd chip sky130_fd_sc_hd__buf_1
 xdrvbusy 0 0 0 vdd vdd busy sky130_fd_sc_hd__buf_1
 xdrven 0 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_1
 xdrvclk 0 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
-xdut inp inn outp outn chip busy cmp_en clk c0 c1 c2 c3 c4 d ibias vdd 0 channel
+xdut inp inn outp outn chip busy cmp_en clk c0 c1 c2 c3 c4 c5 d ibias vdd 0 channel
 cloadp outp 0 2p
 cloadn outn 0 2p
 xdload d 0 0 vdd vdd dbuf sky130_fd_sc_hd__buf_1

@@ -15,11 +15,13 @@ vcode1 code1 0 dc 0
 vcode2 code2 0 dc 0
 vcode3 code3 0 dc 0
 vcode4 code4 0 dc 0
+vcode5 code5 0 dc 0
 xdrv0 code0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
 xdrv1 code1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
 xdrv2 code2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
 xdrv3 code3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_1
 xdrv4 code4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_1
+xdrv5 code5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_1
 
 * every network node held at mid-supply, the node under test driven in anti-phase
 vinp inp cm dc 0 ac 0

@@ -1,7 +1,7 @@
 recovery of the amplifiers from outputs held at a rail
 .include $ROOT/ip/biquad1.spice
 .include $ROOT/ip/biquad2.spice
-.param dv1=0 di1=0 cv1=0 ci1=0 dv2=0 di2=0 cv2=0 ci2=0 code=13
+.param dv1=0 di1=0 cv1=0 ci1=0 dv2=0 di2=0 cv2=0 ci2=0 code=26
 .include $ROOT/benches/fixture_open.inc
 .param rail=1 holding=1
 

@@ -8,5 +8,7 @@ let level = (floor(codevalue/4) - 2*floor(codevalue/8))*$supply_level
 alter vcode2 dc = $&level
 let level = (floor(codevalue/8) - 2*floor(codevalue/16))*$supply_level
 alter vcode3 dc = $&level
-let level = floor(codevalue/16)*$supply_level
+let level = (floor(codevalue/16) - 2*floor(codevalue/32))*$supply_level
 alter vcode4 dc = $&level
+let level = floor(codevalue/32)*$supply_level
+alter vcode5 dc = $&level
