@@ -2,8 +2,8 @@
 
 current_design baton_ctrl
 
-# Constrain the clock at 80 ns, 14 % under the 93.0 ns chip clock, to cover the
-# chip clock's spread and its duty cycle on the half-cycle decision path.
+# Constrain the clock at 80 ns, 14 % under a chip clock of 10.7 MHz (93.5 ns), to
+# cover the chip clock's spread and its duty cycle on the half-cycle decision path.
 create_clock -name clk -period 80.0 [get_ports clk]
 
 # Keep hold uncertainty small, because the propagated tree already gives the skew
@@ -15,7 +15,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drive the inputs from a kit buffer
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n start chop d}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n start chop fine d}]
 
 # Load the outputs with a kit buffer and its wire
 set_load 0.02 [all_outputs]
@@ -26,8 +26,8 @@ set_input_delay -clock clk -max 10.0 [get_ports d]
 set_input_delay -clock clk -min 1.0 [get_ports d]
 
 # Give the synchronised control inputs a fifth of the period
-set_input_delay -clock clk -max 16.0 [get_ports {rst_n start chop}]
-set_input_delay -clock clk -min 1.0 [get_ports {rst_n start chop}]
+set_input_delay -clock clk -max 16.0 [get_ports {rst_n start chop fine}]
+set_input_delay -clock clk -min 1.0 [get_ports {rst_n start chop fine}]
 
 # Leave a fifth of the period to the stimulus and the arrays
 set_output_delay -clock clk -max 16.0 [all_outputs]

@@ -10,7 +10,7 @@ export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 export TMPDIR=/tmp
 export PYTHONDONTWRITEBYTECODE=1
 
-work="$root/build/flow/work"
+work="${BATON_FLOW_WORK:-$root/build/flow/work}"
 out="${1:-${SIGNOFF_DIR:-$root/build/flow}}"
 config="$root/flow/config.mk"
 

@@ -40,7 +40,9 @@ sources=(rtl/tb_baton_ctrl.sv rtl/baton_ctrl.sv)
 if run_bench tb_baton_ctrl failures \
     +chips="$build/baton_chips.txt" \
     +case_low=tests/cases/ctrl_model_chop0.txt \
-    +case_high=tests/cases/ctrl_model_chop1.txt; then
+    +case_high=tests/cases/ctrl_model_chop1.txt \
+    +case_fine_low=tests/cases/ctrl_model_fine_chop0.txt \
+    +case_fine_high=tests/cases/ctrl_model_fine_chop1.txt; then
     failures=$((failures + value))
 else
     status=1

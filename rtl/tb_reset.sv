@@ -11,11 +11,12 @@ module tb_reset;
     logic       rst_n;
     logic       start;
     logic       chop;
+    logic       fine;
     logic       d;
     logic       chip;
     logic       busy;
     logic       cmp_en;
-    logic [4:0] code;
+    logic [5:0] code;
     logic       done;
     logic       oor;
     logic       running = 1'b0;
@@ -31,11 +32,11 @@ module tb_reset;
     int checks = 0;
 
     function automatic int count_unknown();
-        logic [9:0] outputs;
+        logic [10:0] outputs;
         int total;
         outputs = {chip, busy, cmp_en, code, done, oor};
         total = 0;
-        for (int i = 0; i < 10; i++)
+        for (int i = 0; i < 11; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) total++;
         return total;
     endfunction
@@ -59,9 +60,11 @@ module tb_reset;
     end
 
     initial begin : script
+        int chips;
+
         // Outputs must read unknown before reset, or this test sees nothing
         #5;
-        if (count_unknown() != 10) begin
+        if (count_unknown() != 11) begin
             $display("error: outputs known before any reset, X is hidden");
             $fatal(1);
         end
@@ -69,13 +72,16 @@ module tb_reset;
         // Assert reset with the clock unknown and stopped
         #5 rst_n = 1'b0;
         #1 check("after rst_n fell with no clock");
-        if (code !== 5'd13 || busy !== 1'b0 || cmp_en !== 1'b0)
-            $display("unknown: reset values wrong, code %b busy %b cmp_en %b", code, busy, cmp_en);
+        if (code !== 6'd26 || busy !== 1'b0 || cmp_en !== 1'b0) begin
+            $display("error: reset values wrong, code %b busy %b cmp_en %b", code, busy, cmp_en);
+            $fatal(1);
+        end
 
         // Clock in reset, then release into a calibration
         clk = 1'b0;
         start = 1'b0;
         chop = 1'b0;
+        fine = 1'b0;
         d = 1'bx;
         running = 1'b1;
         repeat (5) @(negedge clk);
@@ -83,8 +89,9 @@ module tb_reset;
         @(posedge done);
         repeat (50) @(negedge clk);
 
-        // Reset in the middle of a chop-high calibration
+        // Reset in the middle of a six-bit chop-high calibration, then let one run
         chop = 1'b1;
+        fine = 1'b1;
         start = 1'b1;
         @(posedge busy);
         start = 1'b0;
@@ -93,7 +100,20 @@ module tb_reset;
         #1 check("after rst_n fell during a calibration");
         repeat (5) @(negedge clk);
         rst_n = 1'b1;
-        @(posedge done);
+
+        // Count the chips of the calibration that the release starts
+        @(posedge busy);
+        chips = 0;
+        forever begin
+            @(negedge clk);
+            if (busy !== 1'b1) break;
+            chips++;
+        end
+        if (chips != 876 || done !== 1'b1) begin
+            $display("error: six-bit chop-high calibration ran %0d chips, done %b", chips, done);
+            $fatal(1);
+        end
+        $display("six-bit chop-high calibration: %0d chips, code %0d", chips, code);
         repeat (50) @(negedge clk);
 
         $display("checks = %0d", checks);
