@@ -102,7 +102,7 @@ layout:
 	$(PYTHON) layout/biquad2.py
 
 # Magic's extraction of the drawn core, each device's parallel fingers merged into one
-# instance with m, so that the transient benches evaluate 119 devices in place of 262
+# instance with m, so that the transient benches evaluate 139 devices in place of 282
 extract: layout
 	signoff extract signoff/biquad2.toml biquad2
 	$(PYTHON) scripts/merge_fingers.py build/extracted/biquad2.spice --out build/extracted/biquad2_merged.spice

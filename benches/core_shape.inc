@@ -40,8 +40,8 @@ op
 let supply = v(vdd)
 set supply_level = "$&supply"
 
-* pole frequency and Q of both cores at both ends and the middle of the code
-foreach code 0 13 31
+* pole frequency and Q of both cores at both ends of the code and at the nominal code
+foreach code 0 26 63
   .include $ROOT/benches/set_code.inc
   ac dec 200 100k 10meg
   let input = v(inp)-v(inn)

@@ -34,50 +34,53 @@ METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 PITCH = 7.0
 ROW = 45.2
 WIDTH = carray_netlist.WIDTH
+BITS = carray_netlist.BITS
 ROWS = 7
-DUMMY_COLUMN = 9
+DUMMY_COLUMN = 10
 DUMMY_LENGTH = 38.509
 TRACKS = (-2.28, -0.76, 0.76, 2.28)
-X_COLLECT = 71.9
+X_COLLECT = 78.9
 
 # bands below the array, top down
 Y_OUT = -47.5
 Y_BUS = -50.0
 BUS_PITCH = 2.0
-Y_SWITCH_TOP = -86.0
-Y_BUFFER = -101.0
-Y_CODE = -103.0
-Y_RESISTOR_TOP = -109.0
-X_EDGE = 76.5
+Y_SWITCH_TOP = -92.0
+Y_BUFFER = -107.0
+Y_CODE = -109.0
+Y_RESISTOR_TOP = -116.0
+X_EDGE = 83.5
 
 C1_FINGER = 7.28
 RES_LENGTH = 85.6
 SUM_X = 3.5 - 0.76
 OUT_X = 0.945
-VOCM_X = 64.3
+VOCM_X = 71.3
 
-# C1p on rows 1 to 6 of nine columns, as pairs of slots that are point images about
-# its centroid (x = -3.5 um, between rows 3 and 4). Columns are named by their offset
-# from the centroid in pitches of two columns; column 0 pairs with itself.
+# C1p on rows 1 to 6 of ten columns, column k left of the axis for even k and right
+# of it for odd k. Slot (k, row) and slot (k xor 1, 7 - row) are point images about
+# the C1p centroid (x = +3.5 um, between rows 3 and 4), so each pair below names a
+# left column 2 * pair and its image on the right. A column has four plate tracks,
+# one of them taken by the C2 element below it in columns 0 to 7, so each of those
+# holds at most three C1 bits; b2 therefore sits with b5 in the second column pair.
 C1_PAIRS = [
-    ("b0", (0, 3)), ("b3", (0, 4)),
-    ("b1", (0, 2)), ("b3", (0, 1)),
-    ("b2", (-1, 3)), ("b2", (-1, 4)),
-    ("b3", (-1, 2)), ("b3", (-1, 5)),
-    ("b4", (-1, 1)), ("b4", (-1, 6)),
-    ("b4", (-2, 1)), ("b4", (-2, 2)), ("b4", (-2, 3)), ("b4", (-2, 4)), ("b4", (-2, 5)),
-    ("fixed", (-2, 6)),
-    ("fixed", (-3, 1)), ("fixed", (-3, 2)), ("fixed", (-3, 3)), ("fixed", (-3, 4)), ("fixed", (-3, 5)),
-    ("fixed", (-3, 6)),
-    ("fixed", (-4, 1)), ("fixed", (-4, 2)), ("fixed", (-4, 3)), ("fixed", (-4, 4)), ("fixed", (-4, 5)),
-    ("fixed", (-4, 6)),
+    ("b4", (0, 1)), ("b3", (0, 2)), ("b3", (0, 4)), ("b4", (0, 5)), ("b4", (0, 6)),
+    ("b5", (1, 1)), ("b5", (1, 2)), ("b2", (1, 3)), ("b5", (1, 4)), ("b5", (1, 5)), ("b5", (1, 6)),
+    ("fixed", (2, 1)), ("fixed", (2, 2)), ("b5", (2, 3)), ("b5", (2, 4)), ("fixed", (2, 5)), ("fixed", (2, 6)),
+    ("fixed", (3, 1)), ("fixed", (3, 2)), ("fixed", (3, 3)), ("fixed", (3, 4)), ("fixed", (3, 5)),
+    ("fixed", (3, 6)),
+    ("fixed", (4, 3)), ("fixed", (4, 4)), ("fixed", (4, 5)),
 ]
+# Bits of one element, and the odd element of b4, as (column, row)
+C1_SINGLES = [("b0", (0, 3)), ("b1", (1, 4)), ("b4", (9, 5))]
+# The five spare slots hold dummies next to the ring, tied to a neighbour towards it
+C1_DUMMIES = [(8, 1), (8, 2), (8, 6), (9, 1), (9, 6)]
 # C2p along row 0, next to the axis outwards
-C2_ROW = ["fixed", "b4", "b2", "b0", "b1", "b3", "fixed"]
+C2_ROW = ["fixed", "b5", "b3", "b1", "b0", "b2", "b4", "fixed"]
 
 # rows of the plate bus band, p half; the n half mirrors every row but the C1 plates
-BUS_ROWS = ["vocm", "p0", "p1", "p2", "p3", "p4", "n0", "n1", "n2", "n3", "n4",
-            "q4", "q3", "q2", "q1", "q0", "sum"]
+BUS_ROWS = (["vocm"] + [f"p{bit}" for bit in range(BITS)] + [f"n{bit}" for bit in range(BITS)]
+            + [f"q{bit}" for bit in reversed(range(BITS))] + ["sum"])
 
 
 def um(value):
@@ -178,7 +181,8 @@ def switch_sizes():
 def device_specs():
     specs = {"resistors": ["sky130_fd_pr__res_high_po_1p41", f"l {RES_LENGTH} nx 8"]}
     for (array, bit), width in sorted(switch_sizes().items()):
-        fingers, finger = (max(1, round(width / C1_FINGER)), C1_FINGER) if array == "14p79" else (1, width)
+        fingers = max(1, round(width / C1_FINGER)) if array == "14p79" else 1
+        finger = C1_FINGER if fingers > 1 else width
         specs[f"sw_{array}_{bit}"] = ["sky130_fd_pr__nfet_01v8_lvt",
                                       f"w {finger:.3f} l 0.15 nf {fingers} topc 1 botc 1 guard 1 "
                                       "viagb 0 viagt 0 viagl 0 viagr 0"]
@@ -282,22 +286,44 @@ def gap_y(gap):
 
 def c1_columns():
     """C1p parts by column index k (on the left for even k, on the right for odd k) and row."""
-    by_offset = {}
-    for part, (offset, row) in C1_PAIRS:
-        by_offset.setdefault(offset, {})[row] = part
-        if not (offset == 0 and row in (3, 4)):
-            by_offset.setdefault(-offset, {})[ROWS - row] = part
-    columns = {}
-    for k in range(DUMMY_COLUMN):
-        offset = -(k // 2) if k % 2 == 0 else (k + 1) // 2
-        columns[k] = by_offset[offset]
+    columns = {k: {} for k in range(DUMMY_COLUMN)}
+    slots = [(part, 2 * pair, row) for part, (pair, row) in C1_PAIRS]
+    slots += [(part, 2 * pair + 1, ROWS - row) for part, (pair, row) in C1_PAIRS]
+    slots += [(part, k, row) for part, (k, row) in C1_SINGLES]
+    slots += [("dummy", k, row) for k, row in C1_DUMMIES]
+    for part, k, row in slots:
+        if row in columns[k]:
+            sys.exit(f"C1 slot ({k}, {row}) is taken twice")
+        columns[k][row] = part
+    if sum(len(column) for column in columns.values()) != DUMMY_COLUMN * (ROWS - 1):
+        sys.exit("the C1 grid has an empty slot")
     return columns
+
+
+def check_counts(columns):
+    """Stop unless the block holds exactly the elements of each part of both netlists."""
+    drawn = {}
+    for column in columns.values():
+        for part in column.values():
+            drawn["14p79", part] = drawn.get(("14p79", part), 0) + 1
+    for part in C2_ROW:
+        drawn["0p96", part] = drawn.get(("0p96", part), 0) + 1
+    drawn.pop(("14p79", "dummy"), None)
+    wanted = {}
+    for array in ("14p79", "0p96"):
+        text = (ROOT / "ip" / f"carray_{array}.spice").read_text()
+        for part in re.findall(r"^xc(\w+?)_\d+ top ", text, re.M):
+            wanted[array, part] = wanted.get((array, part), 0) + 1
+    if drawn != wanted:
+        sys.exit(f"the block does not hold the arrays' elements: drawn {sorted(drawn.items())}, "
+                 f"netlists {sorted(wanted.items())}")
 
 
 def draw_array(canvas):
     """The common-centroid block; returns the plate tracks and the top-plate exits, p frame."""
     lengths = element_lengths()
     columns = c1_columns()
+    check_counts(columns)
     tracks, exits = [], []
 
     def c1_bus(part):
@@ -310,9 +336,11 @@ def draw_array(canvas):
         side = -1 if k % 2 == 0 else 1
         nets = []
         for row in sorted(columns[k]):
-            if c1_bus(columns[k][row]) not in nets:
+            if columns[k][row] != "dummy" and c1_bus(columns[k][row]) not in nets:
                 nets.append(c1_bus(columns[k][row]))
         c2 = c2_bus(C2_ROW[k]) if k < len(C2_ROW) else None
+        if len(nets) + bool(c2) > len(TRACKS):
+            sys.exit(f"column {k} needs {len(nets) + bool(c2)} plate tracks and has {len(TRACKS)}")
         # the sum track of the innermost column lines up with R2's head
         offsets = {}
         free = list(TRACKS)
@@ -328,6 +356,8 @@ def draw_array(canvas):
         tops = {}
         cx = side * column_x(k)
         for row, part in columns[k].items():
+            if part == "dummy":
+                continue
             length = lengths["14p79", part]
             bottom, top = mim(canvas, cx, slot_y(row), length)
             x = side * (column_x(k) + offsets[c1_bus(part)])
@@ -359,6 +389,17 @@ def draw_array(canvas):
     ring += [(k, 0) for k in range(len(C2_ROW), DUMMY_COLUMN)]
     for k, row in ring:
         mim(canvas, -column_x(k), slot_y(row), DUMMY_LENGTH, dummy=True)
+
+    # spare C1 slots, each tied across the row gap to the dummy on its ring side
+    spare = {(k, row) for k, row in ring}
+    for k, row in sorted(C1_DUMMIES, key=lambda slot: abs(slot[1] - ROWS / 2), reverse=True):
+        neighbour = row - 1 if row < ROWS / 2 else row + 1
+        if (k, neighbour) not in spare:
+            sys.exit(f"spare C1 slot ({k}, {row}) has no dummy beside it towards the ring")
+        spare.add((k, row))
+        cx = (-1 if k % 2 == 0 else 1) * column_x(k)
+        mim(canvas, cx, slot_y(row), DUMMY_LENGTH, dummy=True)
+        canvas.vertical("met3", cx, slot_y(min(row, neighbour)), slot_y(max(row, neighbour)), 2.0, mirror=True)
     for row in (-1, ROWS):
         y = snap(slot_y(row) - DUMMY_LENGTH / 2) - 0.6
         canvas.horizontal("met3", y, -column_x(DUMMY_COLUMN), column_x(DUMMY_COLUMN), 0.6)
@@ -401,10 +442,10 @@ def draw_switches(canvas, cells):
     # risers run between the plate tracks: in the gaps and at the centre and quarters of each column
     gap_slots = [-PITCH * g + side for g in range(1, DUMMY_COLUMN + 1) for side in (-0.6, 0.0, 0.6)]
     gap_slots += [-column_x(k) + side for k in range(DUMMY_COLUMN) for side in (-1.52, 0.0, 1.52)]
-    gap_slots = sorted(round(x, 3) for x in gap_slots if -65.0 < x < -6.0)
+    gap_slots = sorted(round(x, 3) for x in gap_slots if -column_x(DUMMY_COLUMN) + 1.5 < x < -6.0)
     used = set()
     cursor = -column_x(DUMMY_COLUMN) + 2.0
-    order = [("14p79", bit) for bit in (4, 3, 2, 1, 0)] + [("0p96", bit) for bit in (4, 3, 2, 1, 0)]
+    order = [(array, bit) for array in ("14p79", "0p96") for bit in reversed(range(BITS))]
     gates = []
     for array, bit in order:
         cell = cells[f"sw_{array}_{bit}"]
@@ -476,7 +517,7 @@ def draw_switches(canvas, cells):
     canvas.horizontal("met1", Y_BUFFER, -X_EDGE, X_EDGE, 0.48)
     canvas.horizontal("met1", Y_BUFFER + 2.72, -X_EDGE, X_EDGE, 0.48)
     canvas.rect("nwell", -X_EDGE, Y_BUFFER + 1.305, X_EDGE, Y_BUFFER + 2.91)
-    for bit in range(5):
+    for bit in range(BITS):
         canvas.horizontal("met3", Y_CODE - bit, -X_EDGE, X_EDGE, 0.5)
         canvas.label("met3", f"c{bit}", -X_EDGE + 0.5, Y_CODE - bit)
     canvas.label("met1", "vss", -X_EDGE + 0.5, Y_BUFFER)
@@ -593,8 +634,8 @@ def draw_amplifier(canvas, top_y):
     canvas.label("met4", "outp", -OUT_X, Y_OUT - 3.0)
     canvas.label("met4", "outn", OUT_X, Y_OUT - 3.0)
 
-    # vocm from the top row of the plate band, down the right side and in under the amplifier
-    x_vocm = half + 6.0
+    # vocm from the top row of the plate band, down the right side outside the x collector
+    x_vocm = max(half, X_COLLECT) + 6.0
     y_low = bottom - 4.0
     canvas.stack("met3", "met5", VOCM_X, bus_y("vocm"))
     canvas.horizontal("met3", bus_y("vocm"), VOCM_X - 2.0, VOCM_X, 0.4)

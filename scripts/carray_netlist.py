@@ -48,12 +48,12 @@ ARRAYS = {
 
 # Capacitance that the drawn biquad2 core adds to each of its arrays, in fF: the
 # wiring at X, the bridging from out to sum, and the plates of the bits that are
-# off at code 13. The values make Magic's extraction match the schematic in f0
-# and Q at code 13 (tt). They come out of the fixed part, whose element count
+# off at code 26. The values make Magic's extraction match the schematic in f0
+# and Q at code 26 (tt). They come out of the fixed part, whose element count
 # stays that of the nominal split.
 WIRING = {
-    "14p79": 473.0,
-    "0p96": 14.2,
+    "14p79": 505.4,
+    "0p96": 14.5,
 }
 
 

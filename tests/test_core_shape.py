@@ -40,13 +40,13 @@ def test_rename_of_a_missing_cell_fails():
 
 
 def test_figures_read_names_and_values():
-    values = shape.figures("noise\nf0_shift_pct_code13 = -0.125\nq_drawn_code0 = 1.35\n")
-    assert values == {"f0_shift_pct_code13": -0.125, "q_drawn_code0": 1.35}
+    values = shape.figures("noise\nf0_shift_pct_code26 = -0.125\nq_drawn_code0 = 1.35\n")
+    assert values == {"f0_shift_pct_code26": -0.125, "q_drawn_code0": 1.35}
 
 
 def test_garbled_figure_fails():
     with pytest.raises(shape.ShapeError):
-        shape.figures("f0_shift_pct_code13 = nan%\n")
+        shape.figures("f0_shift_pct_code26 = nan%\n")
 
 
 def test_unclosed_cell_fails():
@@ -57,9 +57,16 @@ def test_unclosed_cell_fails():
 def test_reference_uses_whole_fixed_parts():
     text = shape.reference((ROOT / "ip" / "biquad2.spice").read_text())
     assert "carray_14p79_nominal\n" in text and "carray_0p96_nominal\n" in text
-    assert "xc1p xp vocm c0 c1 c2 c3 c4 vdd vss carray_14p79_nominal" in text
+    assert "xc1p xp vocm c0 c1 c2 c3 c4 c5 vdd vss carray_14p79_nominal" in text
+    assert "xc2n outn sumn c0 c1 c2 c3 c4 c5 vdd vss carray_0p96_nominal" in text
     assert "fixed part, 10353.0 fF as 26 x 38.509 um" in text
+    assert "fixed part, 672.0 fF as 2 x 32.471 um" in text
     assert "less" not in text
+
+
+def test_bench_sweeps_both_ends_and_the_nominal_code():
+    bench = (ROOT / "benches" / "core_shape.inc").read_text()
+    assert "foreach code 0 26 63\n" in bench
 
 
 def test_reference_without_arrays_fails():
