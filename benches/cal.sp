@@ -6,6 +6,7 @@ whole calibration and signal-mode cutoff
 .include $ROOT/benches/multitone.inc
 .param ibias_bench=20u
 .param release=3u
+.param fine=1
 
 * supplies ramp from zero, the channel alone on vdda
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -28,14 +29,15 @@ xclockbuf clock0 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 vreset reset0 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 xresetbuf reset0 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_1
 vchop chop 0 {vdd}
+vfine fine 0 {fine*vdd}
 vstart start 0 0
 
 * controller in d_cosim, outputs through kit buffers
-aadc [clk rst_n start chop dbuf] [clk_d rst_d start_d chop_d d_d] to_digital
+aadc [clk rst_n start chop fine dbuf] [clk_d rst_d start_d chop_d fine_d d_d] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
-actrl [clk_d rst_d start_d chop_d d_d] [chip_d busy_d en_d c4_d c3_d c2_d c1_d c0_d done_d oor_d] controller
+actrl [clk_d rst_d start_d chop_d fine_d d_d] [chip_d busy_d en_d c5_d c4_d c3_d c2_d c1_d c0_d done_d oor_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_monitor.vvp"]
-adac [chip_d busy_d en_d c4_d c3_d c2_d c1_d c0_d done_d oor_d] [chip_a busy_a en_a c4_a c3_a c2_a c1_a c0_a done_a oor_a] to_analog
+adac [chip_d busy_d en_d c5_d c4_d c3_d c2_d c1_d c0_d done_d oor_d] [chip_a busy_a en_a c5_a c4_a c3_a c2_a c1_a c0_a done_a oor_a] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 xbufchip chip_a 0 0 vddd vddd chip sky130_fd_sc_hd__buf_1
 xbufbusy busy_a 0 0 vddd vddd busy sky130_fd_sc_hd__buf_1
@@ -45,18 +47,22 @@ xbufc1 c1_a 0 0 vddd vddd c1 sky130_fd_sc_hd__buf_1
 xbufc2 c2_a 0 0 vddd vddd c2 sky130_fd_sc_hd__buf_1
 xbufc3 c3_a 0 0 vddd vddd c3 sky130_fd_sc_hd__buf_1
 xbufc4 c4_a 0 0 vddd vddd c4 sky130_fd_sc_hd__buf_1
+xbufc5 c5_a 0 0 vddd vddd c5 sky130_fd_sc_hd__buf_1
 xbufd d 0 0 vddd vddd dbuf sky130_fd_sc_hd__buf_1
 rdone done_a 0 1meg
 roor oor_a 0 1meg
 
 * channel with the bench load
-xdut inp inn outp outn chip busy cmp_en clk c0 c1 c2 c3 c4 d ibias vdda 0 channel
+xdut inp inn outp outn chip busy cmp_en clk c0 c1 c2 c3 c4 c5 d ibias vdda 0 channel
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* run through 730 chips of calibration, settling and a 10 us window
+* run through the calibration (876 chips in fine mode, 730 in five-bit mode),
+* settling and a 10 us window
 .save v(inp) v(inn) v(outp) v(outn) v(busy) i(vdda) v(xdut.clkb) v(xdut.xstim.levp) v(xdut.xstim.levn) v(xdut.xbiquad1.xota.tail) v(xdut.xbiquad2.xota_tail)
-.tran 0.5n {release+745*tchip+13u} 0 5n
+* A 10 ns step limit in place of 5 ns saves a tenth of the run and moved f-3dB
+* by 0.04 % at tt with the same decisions.
+.tran 0.5n {release+(15+146*fine+730)*tchip+13u} 0 10n
 
 .control
 set num_threads=1

@@ -1,10 +1,13 @@
 * trim search: the code whose -3 dB frequency lies nearest 2.11 MHz
-* A deck that narrows its saved vectors must keep v(vdd) among them, because the code levels are read from it.
+* A deck that narrows its saved vectors must keep v(vdd), v(d) and v(xdut.xcmp.d_b)
+* among them, because the code levels and the latch check read them.
 * The cutoff falls as the code rises, so six steps of successive approximation
 * find the last code above 2.11 MHz, and the nearer of it and the next code wins.
 op
 let supply = v(vdd)
 set supply_level = "$&supply"
+let split = abs(v(d)-v(xdut.xcmp.d_b))
+echo "hold_latch_split_v = $&split"
 set trim_code = 0
 set trim_miss = 1e12
 set prefix = 0
