@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists check-netlists rtl logic chip-clock cases cal bench crossings cap-corners plots sweep flow test pytest signoff clean
+.PHONY: all netlists check-netlists rtl logic chip-clock cases cal bench crossings cap-corners noise-attempts plots sweep flow test pytest signoff clean
 
 all: netlists rtl
 
@@ -30,16 +30,26 @@ build/rtl/cal_monitor.vvp: rtl/baton_ctrl.sv benches/cal_monitor.sv
 logic:
 	bash rtl/run_logic.sh
 
-# chip clock for an amplifier crossover of 130 MHz
+# chip clock of both modes, chosen on the model bench's parameters at the typical
+# corner, for example make chip-clock MODEL_SIM="--samples 0 --schematic"
+MODEL_SIM ?= --samples 0
 chip-clock: rtl logic
-	$(PYTHON) scripts/chip_clock.py --ugf 130e6 --include benches/chip_clock.inc
+	signoff sim signoff/baton_tune.toml model --corner tt $(MODEL_SIM) --out build/chip_clock/params
+	$(PYTHON) scripts/chip_clock.py build/chip_clock/params/spec/model/tt/model.params \
+	  --include benches/chip_clock.inc
 
-# decision tables of the model for the controller testbench
-cases: logic
-	$(PYTHON) scripts/chip_clock.py --clock 10.9525e6 --case tests/cases/ctrl_model_chop1.txt \
-	  --case-chop 1 --case-rc 0.82 --case-offset-mv=15
-	$(PYTHON) scripts/chip_clock.py --clock 10.9525e6 --case tests/cases/ctrl_model_chop0.txt \
-	  --case-chop 0 --case-rc 0.85 --case-offset-mv=-10
+# decision tables of the model at the project's chip clock for the controller testbench
+CASE_PARAMS := build/cases/params/spec/model/tt/model.params
+cases: rtl logic
+	signoff sim signoff/baton_tune.toml model --corner tt $(MODEL_SIM) --out build/cases/params
+	$(PYTHON) scripts/chip_clock.py $(CASE_PARAMS) --clock-include benches/chip_clock.inc \
+	  --case tests/cases/ctrl_model_chop0.txt --case-fine 0 --case-chop 0 --case-rc 1.2 --case-offset-mv=10
+	$(PYTHON) scripts/chip_clock.py $(CASE_PARAMS) --clock-include benches/chip_clock.inc \
+	  --case tests/cases/ctrl_model_chop1.txt --case-fine 0 --case-chop 1 --case-rc 0.9 --case-offset-mv=-15
+	$(PYTHON) scripts/chip_clock.py $(CASE_PARAMS) --clock-include benches/chip_clock.inc \
+	  --case tests/cases/ctrl_model_fine_chop0.txt --case-fine 1 --case-chop 0 --case-rc 0.8 --case-offset-mv=10
+	$(PYTHON) scripts/chip_clock.py $(CASE_PARAMS) --clock-include benches/chip_clock.inc \
+	  --case tests/cases/ctrl_model_fine_chop1.txt --case-fine 1 --case-chop 1 --case-rc 1.05 --case-offset-mv=-10
 
 # one bench at one corner while working, for example make bench BENCH=ac CORNER=ss_cold
 bench: rtl
@@ -65,11 +75,18 @@ crossings: rtl
 cap-corners:
 	bash scripts/cap_corners.sh
 
-# channel model calibrated over R and C at the typical corner's parameters, outside CI
-SWEEP_JOBS ?= 4
+# noise bench on the channel as built and on the patches of doc/noise, outside CI
+noise-attempts:
+	bash scripts/noise_attempts.sh
+
+# channel model calibrated in both modes over R and C at the typical corner's parameters, outside CI
+SWEEP_JOBS ?= 3
+SWEEP_RUN = make sweep, model bench parameters of signoff sim ... model --corner tt $(MODEL_SIM)
 sweep: rtl
-	signoff sim signoff/baton_tune.toml model --corner tt --samples 0 --out build/sweep/params
-	$(PYTHON) model/model_sweep.py build/sweep/params/spec/model/tt/model.params --jobs $(SWEEP_JOBS)
+	signoff sim signoff/baton_tune.toml model --corner tt $(MODEL_SIM) --out build/sweep/params
+	$(PYTHON) model/model_sweep.py build/sweep/params/spec/model/tt/model.params --jobs $(SWEEP_JOBS) \
+	  --run "$(SWEEP_RUN)"
+	$(PYTHON) model/plot_sweep.py --label "$(SWEEP_RUN)"
 
 # controller through the stock OpenROAD flow
 flow:

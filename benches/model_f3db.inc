@@ -13,7 +13,7 @@ op
 let supply = v(vdd)
 set supply_level = "$&supply"
 
-foreach code 0 13 31
+foreach code 0 26 63
   .include $ROOT/benches/set_code.inc
   ac dec 50 1k 10meg
   let response = v(outp)-v(outn)

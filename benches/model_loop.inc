@@ -17,7 +17,7 @@ set supply_level = "$&supply"
 * Tian: a voltage injection, then a current injection, between sum node and amplifier input
 * The probes and the code are set by alter, because alterparam would need a reset,
 * which reads the whole deck again.
-foreach code 0 13 31
+foreach code 0 26 63
   .include $ROOT/benches/set_code.inc
   foreach k 1 2
     alter vd{$k}p acmag=1

@@ -42,7 +42,7 @@ set supply_level = "$&supply"
 
 * the admittance columns of X and the sum node, which are all that the model reads
 set code = 0
-repeat 32
+repeat 64
   .include $ROOT/benches/set_code.inc
   foreach drive x sum
     alter v{$drive}p acmag=1

@@ -18,15 +18,15 @@ module baton_channel (
     input  logic       chip,
     input  logic       busy,
     input  logic       cmp_en,
-    input  logic [4:0] code,
+    input  logic [5:0] code,
     output logic       d
 );
 
     // Parameters from the block simulations
     real chip_period;
     real r1 [0:1], r2 [0:1], r3 [0:1], a0 [0:1];
-    real c1 [0:1][0:31], c2 [0:1][0:31], cs [0:1][0:31];
-    real wp [0:1][0:31], we [0:1][0:31];
+    real c1 [0:1][0:63], c2 [0:1][0:63], cs [0:1][0:63];
+    real wp [0:1][0:63], we [0:1][0:63];
     real stim_level, stim_r, mux_r, bench_r, cmp_offset;
     int  known;
     bit  loaded = 0;
@@ -46,7 +46,7 @@ module baton_channel (
         digits = name.substr(stem.len() + 1, name.len() - 1);
         n = digits.atoi();
         if ($sformatf("%0d", n) != digits) return -1;
-        return (n < 32) ? n : -1;
+        return (n < 64) ? n : -1;
     endfunction
 
     // Store one named parameter, counting the names that the model knows
@@ -108,8 +108,8 @@ module baton_channel (
             store(name, number);
         end
         $fclose(fd);
-        if (known != 6 + 2 * (4 + 5 * 32)) begin
-            $display("error: %s holds %0d model parameters, %0d expected", path, known, 6 + 2 * (4 + 5 * 32));
+        if (known != 6 + 2 * (4 + 5 * 64)) begin
+            $display("error: %s holds %0d model parameters, %0d expected", path, known, 6 + 2 * (4 + 5 * 64));
             $fatal(1);
         end
         made_h = 0.0;
@@ -250,9 +250,9 @@ module baton_channel (
     endtask
 
     // Discrete systems, one for each code and mode, made when first needed
-    real phi [0:63][0:NODES-1][0:NODES-1];
-    real gamma [0:63][0:NODES-1];
-    bit  made [0:63];
+    real phi [0:127][0:NODES-1][0:NODES-1];
+    real gamma [0:127][0:NODES-1];
+    bit  made [0:127];
     int  slot;
 
     task automatic prepare(input int at_code, input bit cal_mode, input real h);
@@ -318,7 +318,7 @@ module baton_channel (
 
     always @(negedge clk) begin
         if (loaded) begin
-            prepare((code === 5'bx) ? 13 : code, busy === 1'b1, period);
+            prepare(((^code) === 1'bx) ? 26 : code, busy === 1'b1, period);
             if (busy === 1'b1) advance((level === 1'b1) ? stim_level : -stim_level);
             else               advance(0.0);
         end

@@ -11,7 +11,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import model_params  # noqa: E402
 
-CODES = (0, 13, 31)
+CODES = (0, 26, 63)
+REPORTED = ("sign_change_code", "rule_fine_code", "rule_five_code",
+            "cal_fine_code", "cal_fine_oor", "cal_fine_chips", "cal_fine_f3db_err_pct",
+            "cal_five_code", "cal_five_oor", "cal_five_chips", "cal_five_f3db_err_pct")
 SOURCES = ("model/tb_model.sv", "model/baton_channel.sv", "rtl/baton_ctrl.sv")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -81,7 +84,7 @@ def main():
         if None in model.values() or None in transistor.values():
             raise BenchError("a cutoff is missing from the model or the transistor runs")
         error, code = worst_error(model, transistor)
-        for name in ("sign_change_code", "rule_code", "cal_code", "cal_oor", "cal_f3db_err_pct"):
+        for name in REPORTED:
             if name not in values:
                 raise BenchError(f"the model printed no {name}")
     except (model_params.ParamsError, BenchError, OSError) as failure:
@@ -89,10 +92,10 @@ def main():
         return 1
 
     # Report
-    for code in CODES:
-        print(f"f3db_model_mhz_code{code} = {model[code] / 1e6:.5f}")
-        print(f"f3db_transistor_mhz_code{code} = {transistor[code] / 1e6:.5f}")
-    for name in ("sign_change_code", "rule_code", "cal_code", "cal_oor", "cal_f3db_err_pct"):
+    for at_code in CODES:
+        print(f"f3db_model_mhz_code{at_code} = {model[at_code] / 1e6:.5f}")
+        print(f"f3db_transistor_mhz_code{at_code} = {transistor[at_code] / 1e6:.5f}")
+    for name in REPORTED:
         print(f"{name} = {values[name]:g}")
     print(f"info: the largest difference is at code {code}")
     print(f"f0_err_pct = {error:.4f}")

@@ -10,11 +10,25 @@ import numpy as np
 
 REFERENCE_HZ = 1e3
 HIGHEST_HZ = 1e9
-CODES = (0, 13, 31)
+CODES = (0, 26, 63)
 
 
 class NetworkError(Exception):
     pass
+
+
+def scaled(values, r_scale=1.0, c_scale=1.0):
+    """Parameters with the resistors and the arrays scaled, as the model's testbench scales them.
+
+    The bench and mux resistances and the parasitic Cs stay as measured.
+    """
+    result = dict(values)
+    for name in ("b1_r1", "b1_r2", "b1_r3", "b2_r1", "b2_r2", "b2_r3", "stim_r"):
+        result[name] = values[name] * r_scale
+    for name in values:
+        if name[3:6] in ("c1_", "c2_"):
+            result[name] = values[name] * c_scale
+    return result
 
 
 def network(values, prefix, code):

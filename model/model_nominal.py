@@ -42,17 +42,17 @@ def amplifier_poles(crossover_hz, margin_deg, dc_gain):
     return dominant, second
 
 
-def parameters(period):
+def parameters(period, crossover_hz=CROSSOVER_HZ, dc_gain=DC_GAIN):
     values = {"chip_period": period, "vdd": 1.8, "temp": 27.0, "stim_level": CHIP_LEVEL,
               "stim_r": RESISTANCE, "mux_r": SWITCH_R, "bench_r": BENCH_R, "cmp_offset": 0.0}
-    dominant, second = amplifier_poles(CROSSOVER_HZ, PHASE_MARGIN_DEG, DC_GAIN)
+    dominant, second = amplifier_poles(crossover_hz, PHASE_MARGIN_DEG, dc_gain)
     for cell, (c1, c2) in enumerate(CELLS, start=1):
         prefix = f"b{cell}_"
         for name in ("r1", "r2", "r3"):
             values[prefix + name] = RESISTANCE
-        values[prefix + "a0"] = DC_GAIN
-        for code in range(32):
-            ratio = FIXED_SHARE + BITS_SHARE * code / 32
+        values[prefix + "a0"] = dc_gain
+        for code in range(64):
+            ratio = FIXED_SHARE + BITS_SHARE * code / 64
             values[f"{prefix}c1_{code}"] = c1 * ratio
             values[f"{prefix}c2_{code}"] = c2 * ratio
             values[f"{prefix}cs_{code}"] = 0.0

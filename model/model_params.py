@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT / "model"))
 import model_network  # noqa: E402
 
 FREQUENCY = 2.11e6
-CODES = range(32)
-LOOP_CODES = (0, 13, 31)
-REFERENCE_CODE = 13
+CODES = range(64)
+LOOP_CODES = (0, 26, 63)
+REFERENCE_CODE = 26
 BENCH_R = 100.0
 NO_POLE = 1e12
 NODES = ("in", "x", "out", "sum")
@@ -31,7 +31,7 @@ WORKERS = 3
 # Give the decks the settings that signoff gives its own
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 NETWORK_INSTANCE = ("* biquad under test, its amplifier ports on cm and its bias input on 0\n"
-                    "xdut inp inn xp xn outp outn cm cm sump sumn cm cm c0 c1 c2 c3 c4 vocm 0 vdd 0 {cell}\n")
+                    "xdut inp inn xp xn outp outn cm cm sump sumn cm cm c0 c1 c2 c3 c4 c5 vocm 0 vdd 0 {cell}\n")
 
 
 class ParamsError(Exception):

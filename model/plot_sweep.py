@@ -38,11 +38,11 @@ def main():
 
     # Keep the error of largest magnitude over the offsets at each point
     spreads = sorted({int(row["r_pct"]) for row in rows} | {int(row["c_pct"]) for row in rows})
-    figure, axes = plt.subplots(1, 2, figsize=(8.4, 3.9), sharey=True)
-    for chop, axis in enumerate(axes):
+    figure, axes = plt.subplots(2, 2, figsize=(7.6, 6.6), sharex=True, sharey=True)
+    for (fine, chop), axis in zip(((1, 1), (1, 0), (0, 1), (0, 0)), axes.flat):
         grid = np.full((len(spreads), len(spreads)), np.nan)
         for row in rows:
-            if int(row["chop"]) != chop:
+            if int(row["fine"]) != fine or int(row["chop"]) != chop:
                 continue
             i = spreads.index(int(row["c_pct"]))
             j = spreads.index(int(row["r_pct"]))
@@ -53,16 +53,18 @@ def main():
                             extent=(spreads[0] - 2.5, spreads[-1] + 2.5, spreads[0] - 2.5, spreads[-1] + 2.5))
         for i, c_pct in enumerate(spreads):
             for j, r_pct in enumerate(spreads):
-                axis.text(r_pct, c_pct, f"{grid[i, j]:.1f}", ha="center", va="center", fontsize=6)
-        axis.set_title(f"chop {'high' if chop else 'low'}, worst over offsets", fontsize=9)
-        axis.set_xlabel("R spread (%)")
+                axis.text(r_pct, c_pct, f"{grid[i, j]:.1f}", ha="center", va="center", fontsize=5)
+        axis.set_title(f"{'fine' if fine else 'five bits'}, chop {'high' if chop else 'low'}", fontsize=8)
         axis.set_xticks(spreads)
         axis.set_yticks(spreads)
-        axis.tick_params(labelsize=7)
-    axes[0].set_ylabel("C spread (%)")
-    figure.colorbar(image, ax=axes, label="f-3dB error after calibration (%)", shrink=0.9)
-    figure.suptitle(f"Model sweep, {args.label}", fontsize=9)
-    figure.savefig(args.out, dpi=90)
+        axis.tick_params(labelsize=6)
+    for axis in axes[1]:
+        axis.set_xlabel("R spread (%)", fontsize=7)
+    for axis in axes[:, 0]:
+        axis.set_ylabel("C spread (%)", fontsize=7)
+    figure.colorbar(image, ax=axes, label="f-3dB error after calibration, worst over offsets (%)", shrink=0.8)
+    figure.suptitle(f"Model sweep, {args.label}", fontsize=8)
+    figure.savefig(args.out, dpi=80)
     print(f"wrote {args.out}")
     return 0
 

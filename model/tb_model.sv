@@ -7,7 +7,7 @@ module tb_model;
     localparam int SETTLE = 10;
     localparam int PERIOD = 63;
     localparam int LAG = 5;
-    localparam int MAX_CHIPS = 4000;
+    localparam int LENGTH = SETTLE + PERIOD;
     localparam real TARGET_HZ = 2.11e6;
 
     // Clock, gated so that the signal-mode measurements own the model
@@ -24,18 +24,19 @@ module tb_model;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       chop = 1'b0;
+    logic       fine = 1'b0;
     logic       d;
     logic       ctrl_chip, ctrl_busy, ctrl_en, done, oor;
-    logic [4:0] ctrl_code;
+    logic [5:0] ctrl_code;
 
     bit         bench_owns = 0;
     logic       bench_chip = 1'b0;
     logic       bench_busy = 1'b0;
     logic       bench_en = 1'b0;
-    logic [4:0] bench_code = 5'd13;
+    logic [5:0] bench_code = 6'd26;
 
     baton_ctrl controller (
-        .clk(clk), .rst_n(rst_n), .start(start), .chop(chop), .d(d),
+        .clk(clk), .rst_n(rst_n), .start(start), .chop(chop), .fine(fine), .d(d),
         .chip(ctrl_chip), .busy(ctrl_busy), .cmp_en(ctrl_en), .code(ctrl_code),
         .done(done), .oor(oor)
     );
@@ -127,10 +128,10 @@ module tb_model;
         hz = middle;
     endtask
 
-    // R(5) at every code with the bench driving the stimulus
-    int r5 [0:31];
+    // R(5) at every six-bit code with the bench driving the stimulus
+    int r5 [0:63];
     logic [5:0] lfsr = 6'b111111;
-    logic applied [0:MAX_CHIPS-1];
+    logic [LAG:0] recent = '0;
 
     // Chips a[n] = a[n-5] xor a[n-6] from all ones, lfsr[5] next out
     task automatic next_chip();
@@ -145,18 +146,18 @@ module tb_model;
         bench_en = 1'b1;
         chips = 0;
         running = 1;
-        for (int c = 1; c < 32; c++) begin
+        for (int c = 1; c < 64; c++) begin
             r5[c] = 0;
-            for (int step = 0; step < SETTLE + PERIOD; step++) begin
+            for (int step = 0; step < LENGTH; step++) begin
                 @(negedge clk);
                 bench_code = c;
                 next_chip();
                 @(posedge clk);
-                applied[chips] = bench_chip;
+                recent = {recent[LAG-1:0], bench_chip};
                 #1;
                 if (step >= SETTLE && chips >= LAG)
-                    r5[c] += (applied[chips - LAG] ? 1 : -1) * (d ? 1 : -1);
-                chips = (chips + 1) % MAX_CHIPS;
+                    r5[c] += (recent[LAG] ? 1 : -1) * (d ? 1 : -1);
+                chips++;
             end
         end
         @(negedge clk);
@@ -167,40 +168,58 @@ module tb_model;
         r5[0] = -1;
     endtask
 
-    // Bracket of the sign change in the scan, and the result that the
-    // controller's rule gives on it
+    // First code of the scan with R(5) >= 0, or 64 for none
     function automatic int sign_change();
-        for (int c = 1; c < 32; c++)
+        for (int c = 1; c < 64; c++)
             if (r5[c] >= 0) return c;
-        return 32;
+        return 64;
     endfunction
 
-    function automatic int rule_code();
-        int upper;
-        upper = sign_change();
-        if (upper == 32) return 31;
-        if (upper == 1) return (r5[1] >= 3) ? 0 : 1;
-        return (r5[upper] <= -r5[upper - 1]) ? upper : upper - 1;
-    endfunction
+    // The controller's search and rule run on the scanned R(5): codes step by
+    // two in the five-bit mode, and code 0 is never estimated and counts as -1
+    task automatic rule(input bit fine_value, output int rule_code, output bit rule_oor);
+        int step, top, prefix, low, high, trial;
+        step = fine_value ? 1 : 2;
+        top = 64 - step;
+        prefix = 0;
+        low = -1;
+        high = 0;
+        for (int bit_index = 5; bit_index >= (fine_value ? 0 : 1); bit_index--) begin
+            trial = prefix | (1 << bit_index);
+            if (r5[trial] < 0) begin
+                prefix = trial;
+                low = r5[trial];
+            end else high = r5[trial];
+        end
+        if (prefix == top) begin
+            rule_code = top;
+            rule_oor = 1;
+        end else begin
+            rule_code = (high + low <= 0) ? prefix + step : prefix;
+            rule_oor = rule_code == 0;
+        end
+    endtask
 
-    function automatic bit rule_oor();
-        int upper;
-        upper = sign_change();
-        return upper == 32 || (upper == 1 && r5[1] >= 3);
+    // Chips of one calibration: estimates of the mode, twice with chop high
+    function automatic int calibration_chips(input bit fine_value, input bit chop_value);
+        return (fine_value ? 6 : 5) * (chop_value ? 2 : 1) * LENGTH;
     endfunction
 
     // One whole calibration through the controller, from the release of reset
-    task automatic calibrate(input bit chop_value, output int result, output bit result_oor,
-                             output bit finished);
+    task automatic calibrate(input bit fine_value, input bit chop_value, output int result,
+                             output bit result_oor, output bit finished, output int chips);
         int edges;
         running = 1;
         rst_n = 1'b0;
+        fine = fine_value;
         chop = chop_value;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         edges = 0;
-        while (done !== 1'b1 && edges < 12 * (SETTLE + PERIOD)) begin
+        chips = 0;
+        while (done !== 1'b1 && edges < 14 * LENGTH) begin
             @(posedge clk);
+            if (ctrl_busy === 1'b1) chips++;
             edges++;
         end
         #1;
@@ -212,8 +231,8 @@ module tb_model;
     endtask
 
     // Cutoff of the calibrated code, measured once per code
-    real cutoff [0:31];
-    bit  cutoff_known [0:31];
+    real cutoff [0:63];
+    bit  cutoff_known [0:63];
 
     task automatic cutoff_at(input int at_code, output real hz);
         if (!cutoff_known[at_code]) begin
@@ -224,11 +243,12 @@ module tb_model;
     endtask
 
     // Run what the plusargs ask for
-    string path, mode;
+    string path, mode, name;
     real   r_scale, c_scale, hz;
-    int    result, expected;
+    int    result, expected, chips;
     bit    result_oor, expected_oor, finished;
     real   offsets [0:2] = '{0.0, 0.010, -0.010};
+    int    loop_codes [0:2] = '{0, 26, 63};
 
     // RC products of the controller cases, relative to nominal
     real products [0:6] = '{0.62, 0.72, 0.85, 1.0, 1.18, 1.38, 1.55};
@@ -252,63 +272,73 @@ module tb_model;
         channel.c_scale = c_scale;
         half_ns = 0.5e9 * channel.chip_period;
         $display("info: chip of %0.3f ns", 1e9 * channel.chip_period);
+        foreach (cutoff_known[c]) cutoff_known[c] = 0;
 
         if (mode == "bench") begin
             // Cutoff at both ends and the middle of the code
-            foreach (cutoff_known[c]) cutoff_known[c] = 0;
-            for (int k = 0; k < 3; k++) begin
-                cutoff_at((k == 0) ? 0 : (k == 1) ? 13 : 31, hz);
-                $display("f3db_model_hz_code%0d = %0.6e", (k == 0) ? 0 : (k == 1) ? 13 : 31, hz);
+            foreach (loop_codes[k]) begin
+                cutoff_at(loop_codes[k], hz);
+                $display("f3db_model_hz_code%0d = %0.6e", loop_codes[k], hz);
             end
 
-            // Sign change of R(5) over the codes
+            // Sign change of R(5) over the codes, and the rule of each mode on it
             scan();
-            for (int c = 1; c < 32; c++) $display("info: R(5) at code %0d is %0d", c, r5[c]);
-            expected = rule_code();
+            for (int c = 1; c < 64; c++) $display("info: R(5) at code %0d is %0d", c, r5[c]);
             $display("sign_change_code = %0d", sign_change());
-            $display("rule_code = %0d", expected);
+            rule(1'b1, expected, expected_oor);
+            $display("rule_fine_code = %0d", expected);
+            rule(1'b0, expected, expected_oor);
+            $display("rule_five_code = %0d", expected);
 
-            // Whole calibration with chop high, as the cal bench runs it
-            calibrate(1'b1, result, result_oor, finished);
-            if (!finished) begin
-                $display("error: the calibration did not finish");
-                $fatal(1);
-            end
-            cutoff_at(result, hz);
-            $display("cal_code = %0d", result);
-            $display("cal_oor = %0d", result_oor);
-            $display("cal_f3db_err_pct = %0.4f", 100.0 * (hz / TARGET_HZ - 1.0));
-        end else if (mode == "sweep") begin
-            foreach (cutoff_known[c]) cutoff_known[c] = 0;
-            for (int chop_value = 0; chop_value < 2; chop_value++)
-                foreach (offsets[k]) begin
-                    channel.offset_out = offsets[k];
-                    calibrate(chop_value[0], result, result_oor, finished);
-                    cutoff_at(result, hz);
-                    $display("case %0.3f %0.3f %0d %0.1f %0d %0d %0d %0.6e %0.4f", r_scale, c_scale,
-                             chop_value, 1e3 * offsets[k], result, result_oor, finished, hz,
-                             100.0 * (hz / TARGET_HZ - 1.0));
+            // Whole calibrations with chop high, as the cal bench runs them
+            for (int fine_value = 1; fine_value >= 0; fine_value--) begin
+                name = fine_value ? "fine" : "five";
+                calibrate(fine_value[0], 1'b1, result, result_oor, finished, chips);
+                if (!finished) begin
+                    $display("error: the %s calibration did not finish", name);
+                    $fatal(1);
                 end
+                cutoff_at(result, hz);
+                $display("cal_%s_code = %0d", name, result);
+                $display("cal_%s_oor = %0d", name, result_oor);
+                $display("cal_%s_chips = %0d", name, chips);
+                $display("cal_%s_f3db_err_pct = %0.4f", name, 100.0 * (hz / TARGET_HZ - 1.0));
+            end
+        end else if (mode == "sweep") begin
+            for (int fine_value = 1; fine_value >= 0; fine_value--)
+                for (int chop_value = 0; chop_value < 2; chop_value++)
+                    foreach (offsets[k]) begin
+                        channel.offset_out = offsets[k];
+                        calibrate(fine_value[0], chop_value[0], result, result_oor, finished, chips);
+                        cutoff_at(result, hz);
+                        $display("case %0.3f %0.3f %0d %0d %0.1f %0d %0d %0d %0d %0.6e %0.4f", r_scale,
+                                 c_scale, fine_value, chop_value, 1e3 * offsets[k], result, result_oor,
+                                 finished, chips, hz, 100.0 * (hz / TARGET_HZ - 1.0));
+                    end
         end else if (mode == "ctrl") begin
-            // Calibrations across the trim range and beyond both ends, each
-            // against the model's own sign change and the controller's rule
+            // Calibrations across the trim range and beyond both ends in every
+            // mode, each against the controller's rule on the model's own R(5)
             failures = 0;
             foreach (products[p]) begin
                 channel.c_scale = products[p];
                 scan();
-                expected = rule_code();
-                expected_oor = rule_oor();
-                for (int chop_value = 0; chop_value < 2; chop_value++) begin
-                    calibrate(chop_value[0], result, result_oor, finished);
-                    $display("case: RC %0.2f chop %0d code %0d oor %0d, model %0d oor %0d", products[p],
-                             chop_value, result, result_oor, expected, expected_oor);
-                    if (!finished) fail_case($sformatf("RC %0.2f chop %0d: done never rose", products[p], chop_value));
-                    if (result != expected)
-                        fail_case($sformatf("RC %0.2f chop %0d: code %0d, the model's sign change gives %0d",
-                                            products[p], chop_value, result, expected));
-                    if (result_oor != expected_oor)
-                        fail_case($sformatf("RC %0.2f chop %0d: oor %0d, expected %0d", products[p],
-                                            chop_value, result_oor, expected_oor));
+                for (int fine_value = 0; fine_value < 2; fine_value++) begin
+                    rule(fine_value[0], expected, expected_oor);
+                    for (int chop_value = 0; chop_value < 2; chop_value++) begin
+                        calibrate(fine_value[0], chop_value[0], result, result_oor, finished, chips);
+                        name = $sformatf("RC %0.2f fine %0d chop %0d", products[p], fine_value, chop_value);
+                        $display("case: %s code %0d oor %0d chips %0d, model %0d oor %0d", name, result,
+                                 result_oor, chips, expected, expected_oor);
+                        if (!finished) fail_case({name, ": done never rose"});
+                        if (result != expected)
+                            fail_case($sformatf("%s: code %0d, the rule on the model's R(5) gives %0d", name,
+                                                result, expected));
+                        if (result_oor != expected_oor)
+                            fail_case($sformatf("%s: oor %0d, expected %0d", name, result_oor, expected_oor));
+                        if (chips != calibration_chips(fine_value[0], chop_value[0]))
+                            fail_case($sformatf("%s: busy for %0d chips, expected %0d", name, chips,
+                                                calibration_chips(fine_value[0], chop_value[0])));
+                    end
                 end
             end
             $display("failures = %0d", failures);

@@ -45,7 +45,7 @@ def test_missing_or_bad_cutoffs_fail(model, transistor):
 
 def test_figures():
     print("reading figures from a model log")
-    values = model_bench.figures("info: 130 steps\nf3db_model_hz_code0 = 2.959156e+06\ncal_code = 12\n")
-    assert values == {"f3db_model_hz_code0": 2.959156e6, "cal_code": 12.0}
+    values = model_bench.figures("info: 130 steps\nf3db_model_hz_code0 = 2.959156e+06\ncal_fine_code = 24\n")
+    assert values == {"f3db_model_hz_code0": 2.959156e6, "cal_fine_code": 24.0}
     with pytest.raises(model_bench.BenchError):
-        model_bench.figures("cal_code = twelve\n")
+        model_bench.figures("cal_fine_code = twelve\n")

@@ -21,11 +21,13 @@ def test_amplifier_meets_its_crossover_and_margin():
 
 
 def test_arrays_span_the_trim_range():
-    print("arrays from 0.70 to 1.43 of nominal")
+    print("six-bit arrays from 0.70 to 1.44 of nominal")
     values = model_nominal.parameters(93e-9)
     assert values["b1_c1_0"] == pytest.approx(0.70 * 6.12e-12)
-    assert values["b2_c2_31"] == pytest.approx((0.70 + 0.75 * 31 / 32) * 0.96e-12)
-    assert values["b2_c1_13"] / values["b2_c1_12"] > 1
+    assert values["b2_c2_63"] == pytest.approx((0.70 + 0.75 * 63 / 64) * 0.96e-12)
+    assert values["b1_c2_26"] == pytest.approx(1.0046875 * 2.33e-12)
+    assert values["b2_c1_27"] / values["b2_c1_26"] == pytest.approx(1 + 0.75 / 64 / 1.0046875)
+    assert "b1_c1_64" not in values
 
 
 def test_clock_include(tmp_path):

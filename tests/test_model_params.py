@@ -35,7 +35,7 @@ def admittances(parts, omega=OMEGA):
             ("sum", "sum"): g2 + 1j * omega * (parts["c2"] + parts["cs"]), ("out", "sum"): -1j * omega * parts["c2"]}
 
 
-def model_values(a0=1000.0, wp=2 * math.pi * 150e3, we=2 * math.pi * 600e6, code=13):
+def model_values(a0=1000.0, wp=2 * math.pi * 150e3, we=2 * math.pi * 600e6, code=26):
     values = {f"b1_{name}": PARTS[name] for name in ("r1", "r2", "r3")}
     values.update({f"b1_{name}_{code}": PARTS[name] for name in ("c1", "c2", "cs")})
     values.update({"b1_a0": a0, f"b1_wp_{code}": wp, f"b1_we_{code}": we})
@@ -77,25 +77,30 @@ def network_log(codes, broken=None):
     return "\n".join(lines) + "\n"
 
 
-def test_network_log_reads_every_code():
-    matrix = params.network_matrix("Circuit: network\n" + network_log(range(32)))
-    assert sorted(matrix) == list(range(32))
-    assert params.network_values(matrix[31], FREQUENCY)["c2"] == pytest.approx(PARTS["c2"], rel=1e-6)
+def test_network_log_reads_every_six_bit_code():
+    matrix = params.network_matrix("Circuit: network\n" + network_log(range(64)))
+    assert sorted(matrix) == list(range(64))
+    assert params.network_values(matrix[63], FREQUENCY)["c2"] == pytest.approx(PARTS["c2"], rel=1e-6)
+
+
+def test_network_log_of_five_bits_fails():
+    with pytest.raises(params.ParamsError):
+        params.network_matrix(network_log(range(32)))
 
 
 def test_network_log_missing_a_code_fails():
     with pytest.raises(params.ParamsError):
-        params.network_matrix(network_log(range(31)))
+        params.network_matrix(network_log([code for code in range(64) if code != 37]))
 
 
 def test_network_log_with_nan_fails():
     with pytest.raises(params.ParamsError):
-        params.network_matrix(network_log(range(32), broken=(7, "sum", "sum")))
+        params.network_matrix(network_log(range(64), broken=(7, "sum", "sum")))
 
 
 def test_network_log_with_a_short_line_fails():
     with pytest.raises(params.ParamsError):
-        params.network_matrix(network_log(range(32)) + "network 3 x x 1e-4\n")
+        params.network_matrix(network_log(range(64)) + "network 3 x x 1e-4\n")
 
 
 # ---- Model equations --------------------------------------------------------
@@ -110,7 +115,7 @@ def test_feedback_matches_a_direct_solve():
     matrix = np.array([[gin + g2 + g3 + s * PARTS["c1"], -g2],
                        [-g2, g2 + s * (PARTS["c2"] + PARTS["cs"])]])
     vx, vs = np.linalg.solve(matrix, np.array([g3, s * PARTS["c2"]]))
-    assert network.feedback(values, "b1_", 13, 40e6, source) == pytest.approx(vs, rel=1e-12)
+    assert network.feedback(values, "b1_", 26, 40e6, source) == pytest.approx(vs, rel=1e-12)
 
 
 def test_biquad_with_a_fast_amplifier_is_the_ideal_mfb():
@@ -119,7 +124,7 @@ def test_biquad_with_a_fast_amplifier_is_the_ideal_mfb():
     for frequency in (1e3, 1e6, 2.11e6, 5e6):
         s = 2j * math.pi * frequency
         ideal = -(r3 / r1) / (s * s * r2 * r3 * c1 * c2 + s * c2 * (r2 + r3 + r2 * r3 / r1) + 1)
-        assert network.biquad(values, "b1_", 13, frequency, 0.0) == pytest.approx(ideal, rel=1e-4)
+        assert network.biquad(values, "b1_", 26, frequency, 0.0) == pytest.approx(ideal, rel=1e-4)
 
 
 def test_equation_cutoff_of_a_butterworth():
@@ -147,7 +152,7 @@ def test_params_file_with_a_garbled_line_fails(tmp_path):
 
 def loop_of(a0, wp, we, source=163.0):
     values = model_values()
-    beta = network.feedback(values, "b1_", 13, SWEEP, source)
+    beta = network.feedback(values, "b1_", 26, SWEEP, source)
     return network.amplifier(a0, wp, we, SWEEP) * beta, beta
 
 
@@ -213,10 +218,11 @@ def test_first_downward_crossing_is_the_crossover():
 
 
 def test_interpolation_between_three_codes():
-    values = params.interpolate((0, 13, 31), (1.0, 2.3, 4.1))
-    assert len(values) == 32
-    assert values[0] == 1.0 and values[13] == pytest.approx(2.3) and values[31] == pytest.approx(4.1)
-    assert values[22] == pytest.approx(2.3 + 0.9)
+    values = params.interpolate((0, 26, 63), (1.0, 2.3, 4.1))
+    assert len(values) == 64
+    assert values[0] == 1.0 and values[26] == pytest.approx(2.3) and values[63] == pytest.approx(4.1)
+    assert values[13] == pytest.approx(1.65)
+    assert values[44] == pytest.approx(2.3 + 1.8 * 18 / 37)
 
 
 # ---- Transistor cutoff ------------------------------------------------------
@@ -385,10 +391,26 @@ def test_params_file_holds_every_model_name_once(tmp_path):
         values.update({f"b{cell}_{name}": 20e3 for name in ("r1", "r2", "r3")})
         values[f"b{cell}_a0"] = 1000.0
         values.update({f"b{cell}_{name}_{code}": 1.0 for name in ("c1", "c2", "cs", "wp", "we")
-                       for code in range(32)})
-    values.update({f"f3db_transistor_hz_code{code}": 2e6 for code in (0, 13, 31)})
+                       for code in range(64)})
+    values.update({f"f3db_transistor_hz_code{code}": 2e6 for code in (0, 26, 63)})
     path = tmp_path / "model.params"
     params.write_params(path, values)
     names = [line.split()[0] for line in path.read_text().splitlines() if not line.startswith("#")]
-    assert len(names) == len(set(names)) == 6 + 2 * (4 + 5 * 32) + 2 + 3
+    assert len(names) == len(set(names)) == 6 + 2 * (4 + 5 * 64) + 2 + 3
     assert network.read_params(path) == values
+
+
+def test_scaled_parameters_move_the_cutoff():
+    print("R and C scaled as the model's testbench scales them")
+    values = dict(model_values(a0=1e9, wp=1e3, we=1e14), b1_cs_26=0.0, stim_r=20e3)
+    for name in ("r1", "r2", "r3"):
+        values[f"b2_{name}"] = values[f"b1_{name}"]
+    for name in ("c1", "c2", "cs", "wp", "we"):
+        values[f"b2_{name}_26"] = values[f"b1_{name}_26"]
+    values.update(b2_a0=1e9, bench_r=0.0, mux_r=0.0)
+    scaled = network.scaled(values, r_scale=1.25, c_scale=1.6)
+    assert scaled["b1_r2"] == pytest.approx(1.25 * values["b1_r2"])
+    assert scaled["stim_r"] == pytest.approx(1.25 * 20e3)
+    assert scaled["b2_c1_26"] == pytest.approx(1.6 * values["b2_c1_26"])
+    assert scaled["b1_cs_26"] == values["b1_cs_26"] and scaled["b2_a0"] == values["b2_a0"]
+    assert network.channel_f3db(scaled, 26) == pytest.approx(network.channel_f3db(values, 26) / 2, rel=1e-4)

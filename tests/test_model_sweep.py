@@ -9,18 +9,36 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import model_sweep  # noqa: E402
 
 
-def case_line(r_scale=1.0, c_scale=1.0, chop=1, offset=0.0, code=12, oor=0, done=1, hz=2.1176e6):
+def case_line(r_scale=1.0, c_scale=1.0, fine=1, chop=1, offset=0.0, code=25, oor=0, done=1, chips=876,
+              hz=2.1176e6):
     error = 100 * (hz / 2.11e6 - 1)
-    return f"case {r_scale:.3f} {c_scale:.3f} {chop} {offset:.1f} {code} {oor} {done} {hz:.6e} {error:.4f}"
+    return (f"case {r_scale:.3f} {c_scale:.3f} {fine} {chop} {offset:.1f} {code} {oor} {done} {chips} "
+            f"{hz:.6e} {error:.4f}")
 
 
 def test_known_case():
     print("reading one case line")
-    case = model_sweep.parse_case(case_line(r_scale=0.85, c_scale=1.2, chop=0, offset=-10.0, code=7))
+    case = model_sweep.parse_case(case_line(r_scale=0.85, c_scale=1.2, chop=0, offset=-10.0, code=47, chips=438))
     assert case["r_pct"] == -15 and case["c_pct"] == 20
-    assert case["chop"] == 0 and case["offset_mv"] == -10.0 and case["code"] == 7
+    assert case["fine"] == 1 and case["chop"] == 0 and case["offset_mv"] == -10.0
+    assert case["code"] == 47 and case["chips"] == 438
     assert case["f3db_mhz"] == pytest.approx(2.1176, abs=1e-4)
     assert case["error_pct"] == pytest.approx(0.3602, abs=1e-3)
+
+
+def test_five_bit_case():
+    print("reading a five-bit case, and refusing an odd five-bit code")
+    case = model_sweep.parse_case(case_line(fine=0, code=62, oor=1, chips=730))
+    assert case["fine"] == 0 and case["code"] == 62 and case["oor"] == 1
+    with pytest.raises(model_sweep.SweepError):
+        model_sweep.parse_case(case_line(fine=0, code=25))
+
+
+def test_cases_of_one_mode():
+    print("picking the cases of one mode")
+    cases = [model_sweep.parse_case(case_line(fine=fine, chop=chop, code=24)) for fine in (0, 1) for chop in (0, 1)]
+    picked = model_sweep.mode_cases(cases, 0, 1)
+    assert len(picked) == 1 and picked[0]["fine"] == 0 and picked[0]["chop"] == 1
 
 
 def test_verdicts():
@@ -43,11 +61,14 @@ def test_worst_in_both_orders():
 
 
 @pytest.mark.parametrize("line", [
-    "case 1.000 1.000 1 0.0 12 0 1 2.1e6",
-    "case 1.000 1.000 1 0.0 twelve 0 1 2.1e6 0.5",
-    "case 1.000 1.000 1 0.0 40 0 1 2.1e6 0.5",
-    "case 1.000 1.000 1 0.0 12 0 1 nan 0.5",
-    "cas 1.000 1.000 1 0.0 12 0 1 2.1e6 0.5",
+    "case 1.000 1.000 1 1 0.0 25 0 1 876 2.1e6",
+    "case 1.000 1.000 1 0.0 12 0 1 2.1e6 0.5",
+    "case 1.000 1.000 1 1 0.0 twelve 0 1 876 2.1e6 0.5",
+    "case 1.000 1.000 1 1 0.0 64 0 1 876 2.1e6 0.5",
+    "case 1.000 1.000 1 1 0.0 25 0 1 876 nan 0.5",
+    "case 1.000 1.000 2 1 0.0 25 0 1 876 2.1e6 0.5",
+    "case 1.000 1.000 1 1 0.0 25 0 1 0 2.1e6 0.5",
+    "cas 1.000 1.000 1 1 0.0 25 0 1 876 2.1e6 0.5",
 ])
 def test_garbled_lines_fail(line):
     print(f"refusing {line!r}")
