@@ -37,14 +37,17 @@ xdload d 0 0 vdd vdd dbuf sky130_fd_sc_hd__buf_1
 
 * Start Newton near the operating point. From all nodes at zero the amplifiers'
 * CMFB (cmb) and tail nodes keep Newton from converging, and the gmin or source
-* stepping that follows leaves the comparator's hold latch at its symmetric
-* point (d = d_b, 0.68 V at ss_cold). The CMFB and tail guesses follow the
-* supply through the three corners. biquad2's nodes carry its extracted names.
+* stepping that follows left the comparator's hold latch at its symmetric point
+* (d = d_b, 0.68 V at ss_cold). The CMFB and tail guesses follow the supply
+* through the three corners. biquad2's inner nodes are left out, because its
+* extraction names them otherwise, so at tt its amplifier still takes source
+* stepping, which reaches the same analog operating point.
 .nodeset v(d)=0 v(xdut.xcmp.d_b)={vdd}
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.mid1p)={vdd/2} v(xdut.mid1n)={vdd/2}
+.nodeset v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.sum1p)={vdd/2} v(xdut.sum1n)={vdd/2}
+.nodeset v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2} v(xdut.sum2p)={vdd/2} v(xdut.sum2n)={vdd/2}
 .nodeset v(xdut.xbiquad1.xota.cmb)={0.65+1.46*(vdd-1.8)} v(xdut.xbiquad1.xota.tail)={0.30+0.70*(vdd-1.8)}
-.nodeset v(xdut.xbiquad2.xota_cmb)={0.65+1.46*(vdd-1.8)} v(xdut.xbiquad2.xota_tail)={0.30+0.70*(vdd-1.8)}
 
-* Pull d down weakly, so that the latch leaves its symmetric point even where
-* a crossing still needs gmin or source stepping
+* Pull d down weakly, so that the latch leaves its symmetric point wherever
+* the operating point still needs gmin or source stepping
 rdpull d 0 10meg
