@@ -59,7 +59,7 @@ cloadn outn 0 2p
 
 * run through the calibration (876 chips in fine mode, 730 in five-bit mode),
 * settling and a 10 us window
-.save v(inp) v(inn) v(outp) v(outn) v(busy) i(vdda) v(xdut.clkb) v(xdut.xstim.levp) v(xdut.xstim.levn) v(xdut.xbiquad1.xota.tail) v(xdut.xbiquad2.xota_tail)
+.save v(inp) v(inn) v(outp) v(outn) v(busy) v(d) i(vdda) v(xdut.clkb) v(xdut.xstim.levp) v(xdut.xstim.levn) v(xdut.xbiquad1.xota.tail) v(xdut.xbiquad2.xota_tail)
 * A 10 ns step limit in place of 5 ns saves a tenth of the run and moved f-3dB
 * by 0.04 % at tt with the same decisions.
 .tran 0.5n {release+(15+146*fine+730)*tchip+13u} 0 10n
@@ -82,6 +82,6 @@ let tail1 = v(xdut.xbiquad1.xota.tail)
 let tail2 = v(xdut.xbiquad2.xota_tail)
 set wr_singlescale
 set wr_vecnames
-wrdata cal_waves.txt vin vout busy idd clkb level tail1 tail2
+wrdata cal_waves.txt vin vout busy idd clkb level tail1 tail2 v(d)
 .endc
 .end

@@ -18,8 +18,9 @@ TARGET_HZ = 2.11e6
 WINDOW_S = 10e-6
 SETTLE_S = 2e-6
 SAMPLE_S = 1e-9
-COLUMNS = ("time", "vin", "vout", "busy", "idd", "clkb", "level", "tail1", "tail2")
+COLUMNS = ("time", "vin", "vout", "busy", "idd", "clkb", "level", "tail1", "tail2", "d")
 FIRST_ESTIMATE_CHIPS = 73
+DECISION_MARGIN_V = 3e-3
 TONE = re.compile(r"^vtone\S*\s+\S+\s+\S+\s+.*sin\(\s*0\s+(\S+)\s+(\S+)", re.IGNORECASE)
 SUFFIX = {"k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
@@ -159,6 +160,32 @@ def chip_period(time, clkb, supply, start, stop):
     return float(np.mean(np.diff(edges)))
 
 
+def decisions(time, vout, clkb, d, supply, start, stop, margin=DECISION_MARGIN_V):
+    """Strobes whose decision, read on the falling edge, differs from the sign of the output.
+
+    The first strobe after start is left out, because d holds the previous state until
+    the comparator has fired once. Strobes with |vout| under margin are not judged,
+    since the comparator's own offset may decide them either way."""
+    rises = crossings(time, clkb, supply / 2, rising=True)
+    rises = rises[(rises > start) & (rises < stop)][1:]
+    falls = crossings(time, clkb, supply / 2, rising=False)
+    errors, checked, smallest = 0, 0, math.inf
+    for edge in rises:
+        later = falls[falls > edge]
+        if len(later) == 0:
+            break
+        value = float(np.interp(edge, time, vout))
+        decided = float(np.interp(later[0], time, d)) > supply / 2
+        smallest = min(smallest, abs(value))
+        if abs(value) < margin:
+            continue
+        checked += 1
+        errors += decided != (value > 0)
+    if checked == 0:
+        raise BenchError("no strobe during the calibration to check a decision against")
+    return errors, checked, smallest
+
+
 def lowest_tail(time, tail, start, stop):
     """Lowest tail voltage of an amplifier between start and stop."""
     return float(np.min(tail[window(time, start, stop)]))
@@ -173,6 +200,7 @@ def figures(waves, tones, supply):
         raise BenchError("the run ends too soon after the calibration for the multi-tone window")
 
     first_end = start + FIRST_ESTIMATE_CHIPS * chip_period(time, waves["clkb"], supply, start, done)
+    errors, checked, smallest = decisions(time, waves["vout"], waves["clkb"], waves["d"], supply, start, done)
     gains = tone_response(time, waves["vin"], waves["vout"], tones, window_start, stop)
     f3db = cutoff(tones, gains)
     busy_power = supply * mean_over(time, waves["idd"], start + 2e-6, done)
@@ -189,6 +217,9 @@ def figures(waves, tones, supply):
         "cal_time_us": 1e6 * (done - start),
         "tail1_first_estimate_mv": 1e3 * lowest_tail(time, waves["tail1"], start, first_end),
         "tail2_first_estimate_mv": 1e3 * lowest_tail(time, waves["tail2"], start, first_end),
+        "decision_errors": errors,
+        "decisions_checked": checked,
+        "least_strobe_mv": 1e3 * smallest,
     }
 
 

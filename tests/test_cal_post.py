@@ -52,7 +52,24 @@ def synthetic(cutoff=2.0e6, busy_current=2e-3, signal_current=1e-3, skew=0.4e-9,
     tail[(time > 2e-6) & (time < 2.1e-6)] = tail_dip
     tail[(time > 9e-6) & (time < 9.1e-6)] = 0.05
     return {"time": time, "vin": vin, "vout": vout, "busy": busy, "idd": idd,
-            "clkb": clkb, "level": level, "tail1": tail, "tail2": np.full_like(time, 0.25)}
+            "clkb": clkb, "level": level, "tail1": tail, "tail2": np.full_like(time, 0.25),
+            "d": comparator(time, vout, edges)}
+
+
+def comparator(time, vout, edges, flips=(), delay=2e-9):
+    """Decision of the sign of vout at each strobe edge, held from just after it; flips inverts those edges."""
+    decisions = (np.interp(edges, time, vout) > 0).astype(float)
+    for index in flips:
+        decisions[index] = 1 - decisions[index]
+    held = np.searchsorted(edges + delay, time, side="right") - 1
+    return np.where(held >= 0, SUPPLY * decisions[np.clip(held, 0, None)], 0.0)
+
+
+def strobes_in_busy(waves):
+    """Indices of the strobe edges that the check judges, with |vout| at each."""
+    edges = np.arange(0, waves["time"][-1], 92e-9)
+    inside = np.nonzero((edges > 1e-6) & (edges < 5e-6))[0][1:]
+    return edges, inside, np.abs(np.interp(edges, waves["time"], waves["vout"]))
 
 
 def write(path, waves):
@@ -151,3 +168,35 @@ def test_estimates_missing_or_garbled_fail(tmp_path):
             cal_post.read_estimates(log)
     with pytest.raises(OSError):
         cal_post.read_estimates(tmp_path / "none.log")
+
+
+def test_decisions_known_answer():
+    print("decisions against the sign of the output")
+    waves = synthetic()
+    result = cal_post.figures(waves, TONES, SUPPLY)
+    edges, inside, size = strobes_in_busy(waves)
+    judged = inside[size[inside] >= cal_post.DECISION_MARGIN_V]
+    assert result["decision_errors"] == 0
+    assert result["decisions_checked"] == len(judged)
+    assert result["least_strobe_mv"] == pytest.approx(1e3 * size[inside].min(), rel=1e-3)
+
+    # two wrong decisions on large outputs are counted, one on a small output is not
+    large = judged[np.argsort(size[judged])[-2:]]
+    small = [index for index in inside if size[index] < cal_post.DECISION_MARGIN_V]
+    assert small, "the synthetic output has no strobe under the margin"
+    waves["d"] = comparator(waves["time"], waves["vout"], edges, flips=[*large, small[0]])
+    assert cal_post.figures(waves, TONES, SUPPLY)["decision_errors"] == 2
+
+
+def test_decisions_inverted_comparator_fails_every_strobe():
+    waves = synthetic()
+    waves["d"] = SUPPLY - waves["d"]
+    result = cal_post.figures(waves, TONES, SUPPLY)
+    assert result["decision_errors"] == result["decisions_checked"] > 10
+
+
+def test_decisions_need_a_strobe():
+    waves = synthetic()
+    waves["clkb"] = np.zeros_like(waves["time"])
+    with pytest.raises(cal_post.BenchError):
+        cal_post.decisions(waves["time"], waves["vout"], waves["clkb"], waves["d"], SUPPLY, 1e-6, 5e-6)
