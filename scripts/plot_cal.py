@@ -85,7 +85,7 @@ def main():
         axis.plot(range(1, len(codes) + 1), codes, "o-", markersize=3, label=run["name"])
     axis.set_xlabel("estimate")
     axis.set_ylabel("code of the estimate")
-    axis.set_ylim(-1, 32)
+    axis.set_ylim(-1, 64)
     save(figure, axis, f"Calibration trajectory, {arguments.label}", out / "cal_trajectory.png")
 
     for run in runs:
