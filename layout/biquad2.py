@@ -30,7 +30,7 @@ LAYERS = {
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
-# array grid; the row gaps carry the top-plate wiring
+# array grid; the row gaps carry the x and out wires and the C1 plate landings
 PITCH = 7.0
 ROW = 45.2
 WIDTH = carray_netlist.WIDTH
@@ -262,12 +262,41 @@ def top_contact(canvas, cx, bottom, top, gap_y):
     canvas.vertical("met4", cx, min(y, gap_y), max(y, gap_y), 0.3)
 
 
+def c1_element(canvas, cx, cy, length, x_gap, plate_gap, track_x):
+    """One C1 element with x on its met3 plate and the switched side on its capm; returns the landing y.
+
+    The plate of a bit that is off puts its own parasitic in series with the bit at
+    x, so the met3 plate, which carries the element's capacitance to the substrate,
+    is x itself. The capm leaves through its end pad to a via3 and via2 landing
+    beside the other half's x wire, and on down the column's plate track."""
+    half = WIDTH / 2
+    bottom = snap(cy - length / 2)
+    top = bottom + length
+    canvas.rect("capm", cx - half, bottom, cx + half, top)
+
+    # met3 plate out under the x wire of its gap, joined through via3
+    y_x = gap_y(x_gap)
+    low, high = (bottom - 0.2, y_x + 0.35) if y_x > top else (y_x - 0.35, top + 0.2)
+    canvas.rect("met3", cx - half - 0.2, low, cx + half + 0.2, high)
+    for x in (cx - 1.0, cx, cx + 1.0):
+        canvas.cut("via3", x, y_x, 0.2)
+
+    # top plate to a landing between the element and the other x wire
+    y_wire = gap_y(plate_gap)
+    y_land = snap(y_wire - 0.75 if y_wire > top else y_wire + 0.75)
+    top_contact(canvas, cx, bottom, top, y_land)
+    canvas.horizontal("met4", y_land, min(cx, track_x) - 0.2, max(cx, track_x) + 0.2, 0.4)
+    canvas.via("met3", track_x, y_land)
+    canvas.cut("via2", track_x, y_land, 0.2)
+    return y_land
+
+
 def element_lengths():
     """Element length of each part of the two biquad2 arrays, from their netlists."""
     lengths = {}
     for array in ("14p79", "0p96"):
         text = (ROOT / "ip" / f"carray_{array}.spice").read_text()
-        for part, length in re.findall(r"^xc(\w+?)_\d+ top \S+ sky130_fd_pr__cap_mim_m3_1 w=\S+ l=(\S+)", text, re.M):
+        for part, length in re.findall(r"^xc(\w+?)_\d+ \S+ \S+ sky130_fd_pr__cap_mim_m3_1 w=\S+ l=(\S+)", text, re.M):
             lengths[array, part] = float(length)
     return lengths
 
@@ -312,7 +341,7 @@ def check_counts(columns):
     wanted = {}
     for array in ("14p79", "0p96"):
         text = (ROOT / "ip" / f"carray_{array}.spice").read_text()
-        for part in re.findall(r"^xc(\w+?)_\d+ top ", text, re.M):
+        for part in re.findall(r"^xc(\w+?)_\d+ \S+ \S+ sky130_fd_pr__cap_mim_m3_1 ", text, re.M):
             wanted[array, part] = wanted.get((array, part), 0) + 1
     if drawn != wanted:
         sys.exit(f"the block does not hold the arrays' elements: drawn {sorted(drawn.items())}, "
@@ -320,7 +349,7 @@ def check_counts(columns):
 
 
 def draw_array(canvas):
-    """The common-centroid block; returns the plate tracks and the top-plate exits, p frame."""
+    """The common-centroid block; returns the plate tracks of both halves and the x and out exits."""
     lengths = element_lengths()
     columns = c1_columns()
     check_counts(columns)
@@ -352,23 +381,22 @@ def draw_array(canvas):
         if c2 and "c2" not in offsets:
             offsets["c2"] = free.pop(0)
 
-        # C1p column with its mirror C1n
+        # C1p column with its mirror C1n: xp joins in the odd row gaps, xn in the even ones
         tops = {}
         cx = side * column_x(k)
         for row, part in columns[k].items():
             if part == "dummy":
                 continue
             length = lengths["14p79", part]
-            bottom, top = mim(canvas, cx, slot_y(row), length)
-            x = side * (column_x(k) + offsets[c1_bus(part)])
-            y = snap(bottom - 0.6)
-            canvas.cut("via2", x, y, 0.2, mirror=True)
-            tops[c1_bus(part)] = max(tops.get(c1_bus(part), -1e9), y + 0.185)
-            for net, x_sign, gap in (("xp", 1, row if row % 2 else row + 1), ("xn", -1, row + 1 if row % 2 else row)):
-                top_contact(canvas, x_sign * cx, bottom, top, gap_y(gap))
-                exits.append((net, x_sign * cx, gap))
-        for net, top in tops.items():
-            tracks.append((side * (column_x(k) + offsets[net]), top, net))
+            odd, even = (row, row + 1) if row % 2 else (row + 1, row)
+            for net, x_sign, x_gap, plate_gap in (("xp", 1, odd, even), ("xn", -1, even, odd)):
+                track_x = x_sign * side * (column_x(k) + offsets[c1_bus(part)])
+                y_land = c1_element(canvas, x_sign * cx, slot_y(row), length, x_gap, plate_gap, track_x)
+                key = (track_x, c1_bus(part) if x_sign > 0 else mirror_net(c1_bus(part)))
+                tops[key] = max(tops.get(key, -1e9), y_land + 0.185)
+                exits.append((net, x_sign * cx, x_gap))
+        for (x, net), top in tops.items():
+            tracks.append((x, top, net))
 
         # C2p element on row 0, left half, with its mirror C2n
         if c2:
@@ -378,7 +406,7 @@ def draw_array(canvas):
             x = -(column_x(k) + offsets["c2"])
             y = snap(bottom - 0.6)
             canvas.cut("via2", x, y, 0.2, mirror=True)
-            tracks.append((x, y + 0.185, c2))
+            tracks += [(x, y + 0.185, c2), (-x, y + 0.185, mirror_net(c2))]
             for x_sign in (1, -1):
                 top_contact(canvas, x_sign * cx, bottom, top, gap_y(0))
             exits.append(("outp", cx, 0))
@@ -417,9 +445,9 @@ def draw_top_wiring(canvas, exits):
     for (net, gap), xs in wires.items():
         y = gap_y(gap)
         if net == "xp":
-            canvas.horizontal("met4", y, -X_COLLECT - 0.3, max(xs) + 0.15, 0.4)
+            canvas.horizontal("met4", y, -X_COLLECT - 0.3, max(xs) + 1.25, 0.4)
         elif net == "xn":
-            canvas.horizontal("met4", y, min(xs) - 0.15, X_COLLECT + 0.3, 0.4)
+            canvas.horizontal("met4", y, min(xs) - 1.25, X_COLLECT + 0.3, 0.4)
         else:
             canvas.horizontal("met4", y, min(xs) - 0.15, max(xs + [-PITCH]) + 0.15, 0.4, mirror=True)
     top = max(gap_y(gap) for net, gap in wires if net == "xp") + 0.2
@@ -530,19 +558,19 @@ def mirror_net(net):
 
 
 def draw_buses(canvas, tracks, risers):
-    """Plate buses on met3: tracks come down from the array, risers come up from the switches."""
+    """Plate buses on met3: tracks of both halves come down from the array, risers come up from the switches."""
     reach = {}
-    ends = [(x, top, net, True) for x, top, net in tracks] + [(x, bottom, net, False) for x, bottom, net in risers]
-    for x, end, net, down in ends:
-        for side, name in ((x, net), (-x, mirror_net(net))):
-            y = bus_y(name)
-            if down:
-                canvas.vertical("met2", side, y - 0.185, end, 0.3)
-            else:
-                canvas.vertical("met2", side, end, y + 0.185, 0.3)
-            canvas.cut("via2", side, y, 0.2)
-            key = (name, 0 if name[0] in "pnv" else (1 if side > 0 else -1))
-            reach.setdefault(key, []).append(side)
+    ends = [(x, top, net, True) for x, top, net in tracks]
+    ends += [(side, bottom, name, False) for x, bottom, net in risers for side, name in ((x, net), (-x, mirror_net(net)))]
+    for side, end, name, down in ends:
+        y = bus_y(name)
+        if down:
+            canvas.vertical("met2", side, y - 0.185, end, 0.3)
+        else:
+            canvas.vertical("met2", side, end, y + 0.185, 0.3)
+        canvas.cut("via2", side, y, 0.2)
+        key = (name, 0 if name[0] in "pnv" else (1 if side > 0 else -1))
+        reach.setdefault(key, []).append(side)
     for (net, half), xs in reach.items():
         canvas.horizontal("met3", bus_y(net), min(xs) - 0.25, max(xs) + 0.25, 0.4)
     canvas.label("met3", "vocm", min(reach["vocm", 0]), bus_y("vocm"))

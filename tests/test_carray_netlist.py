@@ -13,12 +13,12 @@ spec.loader.exec_module(carray)
 
 
 def drawn_capacitance(text, node):
-    """Sum of the MIM elements from top to a node, in fF at nominal."""
+    """Sum of the MIM elements from top to a node, in fF at nominal, in either plate order."""
     total = 0.0
     for line in text.splitlines():
-        match = re.match(r"xc\S+ top (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", line)
-        if match and match.group(1) == node:
-            total += carray.element_capacitance(float(match.group(3)))
+        nodes = carray.element_nodes(line)
+        if nodes and {"top", node} == set(nodes[:2]):
+            total += carray.element_capacitance(nodes[2])
     return total
 
 
@@ -48,6 +48,17 @@ def test_bit_order():
     bits = [drawn_capacitance(text, f"plate{bit}") for bit in range(6)]
     for lower, upper in zip(bits, bits[1:]):
         assert upper == pytest.approx(2 * lower, rel=1e-3)
+
+
+@pytest.mark.parametrize("name,x_plate", [("6p12", 1), ("14p79", 1), ("2p33", 0), ("0p96", 0)])
+def test_x_plate_of_each_array(name, x_plate):
+    print(f"checking which plate of carray_{name} is x")
+    lines = [line for line in carray.netlist(name, carray.ARRAYS[name]).splitlines() if line.startswith("xc")]
+    found = [carray.element_nodes(line) for line in lines]
+    assert len(lines) >= 8 and None not in found
+    for nodes in found:
+        assert nodes[x_plate] == "top"
+        assert nodes[1 - x_plate] == "bot" or nodes[1 - x_plate].startswith("plate")
 
 
 def test_one_width():
@@ -90,6 +101,21 @@ def test_smallest_step_known_arrays():
     assert carray.smallest_step(half, carray.CA, carray.DW) < 0
     double = text.replace("l=1.850", "l=3.850")
     assert carray.smallest_step(double, carray.CA, carray.DW) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_smallest_step_reads_both_plate_orders():
+    print("checking the code step with x on either plate")
+    lines = [f"xcb{bit}_0 plate{bit} top sky130_fd_pr__cap_mim_m3_1 w=5.0 l={2**bit * 2.0 - 0.15:.3f}"
+             for bit in range(6)]
+    text = "\n".join(lines)
+    assert carray.smallest_step(text, carray.CA, carray.DW) == pytest.approx(1.0, abs=1e-3)
+    half = text.replace("l=63.850", "l=31.850")
+    assert carray.smallest_step(half, carray.CA, carray.DW) < 0
+
+    # an element that does not reach x belongs to no bit
+    stray = text.replace("xcb3_0 plate3 top", "xcb3_0 plate3 vss")
+    with pytest.raises(ValueError):
+        carray.smallest_step(stray, carray.CA, carray.DW)
 
 
 def test_smallest_step_needs_every_bit():
