@@ -7,6 +7,7 @@ whole calibration and signal-mode cutoff
 .param ibias_bench=20u
 .param release=3u
 .param fine=1
+.param chop=1
 
 * supplies ramp from zero, the channel alone on vdda
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -28,7 +29,7 @@ vclock clock0 0 pulse(0 {vdd} 1.5u 0.1n 0.1n {tchip/2-0.1n} {tchip})
 xclockbuf clock0 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 vreset reset0 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 xresetbuf reset0 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_1
-vchop chop 0 {vdd}
+vchop chop 0 {chop*vdd}
 vfine fine 0 {fine*vdd}
 vstart start 0 0
 
@@ -57,12 +58,12 @@ xdut inp inn outp outn chip busy cmp_en clk c0 c1 c2 c3 c4 c5 d ibias vdda 0 cha
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* run through the calibration (876 chips in fine mode, 730 in five-bit mode),
+* run through the calibration (73 chips an estimate, 876 in the default mode),
 * settling and a 10 us window
 .save v(inp) v(inn) v(outp) v(outn) v(busy) v(d) i(vdda) v(xdut.clkb) v(xdut.xstim.levp) v(xdut.xstim.levn) v(xdut.xbiquad1.xota.tail) v(xdut.xbiquad2.xota_tail)
 * A 10 ns step limit in place of 5 ns saves a tenth of the run and moved f-3dB
 * by 0.04 % at tt with the same decisions.
-.tran 0.5n {release+(15+146*fine+730)*tchip+13u} 0 10n
+.tran 0.5n {release+(15+73*(5+fine)*(1+chop))*tchip+13u} 0 10n
 
 .control
 set num_threads=1

@@ -409,3 +409,142 @@ measures 225 Ohm per side at ss_cold (1.1 % of R1), and the source resistance of
 the stimulus in calibration comes out 1.1 % above R1 there. Both are carried
 by the model as measured, and the cal rows stay met at ss_cold, so the mux is
 left as drawn.
+
+Sixth bit in the drawn core
+---------------------------
+
+These were met while drawing the six-bit arrays into ``layout/biquad2.py``.
+
+- Python's ``round`` takes halves to even, so the finger rule
+  ``round(3.64 / 7.28)`` gave no finger and the C1 bit-0 switch would have
+  been drawn 7.28 um wide. A switch of one finger now takes the netlist's
+  width. This was seen in the script before any LVS run.
+- The wider block brought the x collector within 0.55 um of vocm's route on
+  metal4 (m4.2 in the KLayout deck, met4.2 in Magic). vocm now runs 6 um
+  outside the collector.
+- Each column has four plate tracks and columns 0 to 7 give one to C2, so
+  those columns hold at most three C1 bits. With an even number of columns a
+  half, no column lies on the C1 centroid, so the single elements (b0, b1 and
+  the odd element of b4) and the five spare dummies pair with each other.
+
+Code-dependent capacitance at X
+-------------------------------
+
+With X on the MIM top plate (capm) of every C1 element, each bit's met3
+bottom plate and the metal2 track under it carried 45 to 300 fF to vss and
+vocm. While a bit is off that capacitance lies in series with the bit from X
+to ground, so the capacitance at X fell with the code: the extracted core
+read -1.05 % and +0.92 % in f0 against its schematic at codes 0 and 63 (shape
+bench, tt, commit b66fd12), and the model bench measured C1 at X 7.4, 3.2 and
+0.6 % above the schematic arrays at codes 0, 26 and 63. The model sweep then
+gave +1.51 % at worst in fine mode with chop high inside +-15 % of R and C.
+
+X is now on the met3 bottom plate of every C1 element and the switched side on
+the capm. The plates' capacitance to the substrate stays at X, where the fixed
+parts count it (the wiring left out of the fixed part of carray_14p79 grew
+from 505.4 to 1046.9 fF), and the shape bench reads -0.24 % and +0.41 % at
+codes 0 and 63 (tt, commit 35db6ae). The capacitance at X over the 64 codes
+now spreads by 223 fF in place of 615 fF (a development deck at 2.11 MHz,
+not kept). What is left comes from the metal2 plate tracks where they pass
+the C2 row, the dummies and the bus band. Spreading a column's plate tracks
+apart was tried and made it worse (f0 -0.33 % and +0.43 % at codes 0 and 63),
+because two tracks side by side also screen each other from the substrate,
+so the tracks keep their order. The model sweep in fine mode with chop high
+now ends within +1.33 % (``make sweep`` at commit 3ffac37), and the cal bench
+at the hot crossing went from +1.89 % (code 2) to +0.27 % (code 3).
+
+Chip clock of both modes
+------------------------
+
+A chip clock chosen on the model with the schematic's biquad2 (10.8264 MHz)
+put the extracted channel 3 % high at tt, in the model and on transistors
+(cal bench at tt, +2.73 %, code 22). The clock is now chosen on the model
+bench's parameters at tt with the extracted core (``make chip-clock``).
+
+Both searches return the first code past the sign change, so the fine
+error band lies inside the five-bit band and shares its upper edge. A clock
+chosen on both modes therefore gives fine mode about the five-bit worst at
+zero offset (1.43 % and 1.48 % over RC 0.70 to 1.43 at 10.5906 MHz). Three
+finer estimates were screened on the model's equations in Python: a 127-chip
+sequence, which moves the crossing by 2.9 % and leaves the band as wide; a
+second period on another 63-chip m-sequence, which changed nothing; and a
+split of the two chopped searches, which is worse with offsets. None beat
+the plain six-bit search, so the controller keeps one period an estimate.
+
+Model with 64 codes
+-------------------
+
+- The network deck drove five code lines into the six-bit biquads, and the
+  model bench failed. It drives six and measures all 64 codes.
+- ``model_bench.py`` printed the code of the largest model error from a
+  reused loop variable. The variable is renamed.
+- The model testbench indexed its chip buffer modulo 4000, which 63 by 73
+  chips would have wrapped. It keeps a shift register of the last six chips.
+
+Controller testbenches
+----------------------
+
+- ``tb_reset`` printed a wrong reset code without counting it, so
+  ``x_after_reset`` stayed 0. A wrong reset value now stops the bench.
+- The scripted bench checked only the results and the busy edges, so a
+  wrong complement start or settling count could have passed. It now checks
+  the stimulus chip at every cycle against the sequence and the controller's
+  sum at each estimate against R(5) counted from the decisions it drove.
+
+Operating point of the signal-mode benches
+------------------------------------------
+
+The noise, thd and ac benches start with an operating point of the whole
+channel. From all nodes at zero, Newton did not converge: the amplifiers'
+CMFB node (``cmb``) and tail kept it away, and gmin stepping (tt, ss_cold)
+or source stepping (ff_hot, thd bench) took over. Both reached the right
+analog point, but left the comparator's hold latch at its symmetric point,
+d and d_b both at 0.68 V at ss_cold and 0.86 V at ff_hot, although the bench
+set a nodeset on d. The fixture now gives nodesets on the amplifier outputs,
+X and the summing nodes at mid-supply and on the first amplifier's CMFB and
+tail nodes, and pulls d down through 10 MOhm. At ss_cold and ff_hot Newton
+then converges directly with the latch resolved. biquad2's inner nodes carry
+other names in its extraction, so its amplifier still takes gmin or source
+stepping at tt, which gives the same analog operating point. In the CI run of
+commit 9dc026d the first operating point of the thd bench in mismatch sample 3
+at tt still fell back to a transient operating point; that point only supplies
+the code levels and the latch check (split 1.80 V), and every analysis after
+it solves its own operating point. The rows
+``hold_latch_noise`` and ``hold_latch_thd`` require |d - d_b| of 1.5 V or
+more in the operating point at every corner. A nodeset on a node that only
+the extraction has stopped the model bench on the schematic (".nodeset
+syntax error"), so the fixture names only nodes that both netlists share.
+
+Run time of the fine-mode cal bench
+-----------------------------------
+
+A fine-mode calibration takes 876 chips in place of 730, and a cal run took
+about 9.8 CPU minutes at tt on the schematic (several runs side by side,
+2026-12-22). Almost every time point falls within a few ns of a clock edge
+(about 30 a rising and 30 a falling edge), and the signal-mode part after
+the calibration costs little. These were kept:
+
+- a maximum step of 10 ns in place of 5 ns: 10 % faster, the same decisions,
+  and f-3dB moved by 0.04 % at tt;
+- ``set xtrtol=3`` in place of 2: 14 % faster, the same decisions and codes
+  at tt, ss_cold and ff_hot, and 21 % faster at 4 but with one decision
+  changed at ss_cold. The cal bench now checks every strobed decision
+  against the sign of the output where it exceeds 3 mV (rows
+  ``cal_decisions`` and ``cal_decisions_mismatch``).
+
+These were tried and not kept: stopping the chip clock after the
+calibration and holding the multi-tone off until the calibration ends, which
+changed the run time by less than 3 %, and ``method=gear``, 24 % slower.
+
+The first CI run of the six-bit channel (commit 9dc026d, under ``taskset -c
+0,1``) took 105.3 CPU minutes, 81 of them in the nine cal runs, with
+``make crossings`` running on the other cores. The five-bit row now runs the
+specification's search of five estimates (``fine`` and ``chop`` low, 365
+chips, 4.5 in place of 8.4 CPU minutes, code 24 and +0.35 % at tt), and the
+thd bench steps at 4 ns in place of 2 ns (a third faster, THD within
+0.001 dB at every corner). A 20 ns step limit in the cal bench saved nothing.
+
+The trim search of the static benches tried every code with an ``.ac`` run,
+64 of them with six bits. It now finds the last code above 2.11 MHz by
+successive approximation and takes the nearer of it and the next code, eight
+``.ac`` runs.

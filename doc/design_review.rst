@@ -24,7 +24,8 @@ plainly where that test does not exist yet.
      - Blocks cal_mismatch
      - Offset cancellation with the complement sequence (chop), replaced
        after C1 by two searches, one per polarity, averaged.
-     - Model sweep of RC against output offset in ``scripts/chip_clock.py``.
+     - Model sweep over R, C and output offsets of 0 and +-10 mV with chop
+       high and low (``make sweep``, ``doc/model_sweep.csv``).
        The cal bench prints each run's output offset. cal_mismatch runs four
        samples.
    * - R2
@@ -40,8 +41,8 @@ plainly where that test does not exist yet.
      - A stopped clock leaves busy high and a trial code on the arrays, and a
        synchronous reset cannot recover it.
      - Bad state
-     - Reset asserts asynchronously (busy and cmp_en low, code 13), releases
-       synchronously.
+     - Reset asserts asynchronously (busy and cmp_en low, code 13, code 26
+       since the sixth bit), releases synchronously.
      - Icarus case that stops the clock while busy and asserts rst_n.
    * - R4
      - Code 0 is never estimated, so a result of 0 raises oor where code 1
@@ -124,7 +125,9 @@ plainly where that test does not exist yet.
      - Fixed. With chop high the controller runs a whole search on each
        polarity and averages the two codes, halves rounding up (2.43 % at
        15 mV, 2.75 % worst over the offsets swept).
-     - ``scripts/chip_clock.py --offsets`` prints the sweep. The controller
+     - ``make sweep`` prints the worst error of each mode over offsets of 0
+       and +-10 mV (the offset option of ``scripts/chip_clock.py`` that first
+       printed it is gone). The controller
        testbench checks the average and its rounding, and a model table at
        +15 mV. cal runs chop high.
    * - C2
@@ -205,3 +208,86 @@ plainly where that test does not exist yet.
      - Noise bench on a copy with the cells swapped: 153.1 uV at tt,
        147.8 uV at ss_cold and 158.9 uV at ff_hot (schematic, estimated from
        .noise), recorded as the second attempt in ``doc/design_notes.rst``.
+       ``make noise-attempts`` runs the swap again as a patch
+       (``doc/noise/attempt_2_cells_swapped.md``): 150.7, 145.8 and 156.4 uV
+       at commit 35db6ae.
+
+Third round: beyond the specification
+-------------------------------------
+
+A fourth set (R17 to R21) came from a reading of the plan for the sixth bit,
+Q tuning and more drawn blocks beside the project as landed, with numerical
+models of the ideal channel and the one-pole chip-clock model. No SPICE of the
+IP was run for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - A one-period 1-bit R(k) does not see Q: from lag 4 to 12 it is the same
+       for Q2 from 1.22 to 1.41, and a q search on it runs to whichever end the
+       f0 error picks.
+     - Blocks the shape aim
+     - The Q estimate reads a lag where R barely moves with f0, against a
+       count from the model, over several dithered periods.
+     - Not built yet: Q tuning is later work. Nothing in the controller
+       searches q.
+   * - R18
+     - The planned fine mode (two periods an estimate) costs 1632 chips, and
+       a plain six-bit search already does better than five bits. One clock
+       serves both modes.
+     - Blocks the time aim, costs margin
+     - The plain six-bit search, one period an estimate, 876 chips with chop
+       high. The chip clock is chosen on the worst error of both modes. A
+       finer estimate goes in only where the model shows it beats this.
+     - ``make chip-clock`` chooses 10.5906 MHz on the model bench's
+       parameters at tt (1.43 % fine, 1.48 % five bits at worst over RC 0.70
+       to 1.43, no offset). ``make sweep`` runs both modes at that clock
+       (``doc/model_sweep.csv``, commit 35db6ae): fine with chop high ends
+       within +1.33 % inside +-15 % of R and C with offsets of 0 and
+       +-10 mV, five bits within -3.14 %. Three finer estimates screened on
+       the model did not beat the baseline (``doc/design_notes.rst``). The
+       controller testbench counts 365, 730, 438 and 876 chips in the four
+       modes.
+   * - R19
+     - A longer fine-mode cal run, in every mode and sample, breaks the CI
+       budget.
+     - Blocks CI
+     - The cal bench's rows run in the default mode (chop and fine high);
+       the five-bit mode has one run at tt (row ``cal_five_bit``); further
+       transistor runs of a mode are make targets.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` (README). The cal bench runs
+       at a trtol of 3 and a 10 ns step limit, with every strobed decision
+       checked (rows ``cal_decisions``).
+   * - R20
+     - Planted faults in a netlist stop being simulated once its cell has a
+       layout key, and split code buses stop the channel patch from applying.
+     - Blocks the faults check
+     - Each fault moves with its cell into the layout code, or sits in a
+       netlist that is still simulated.
+     - No new cell is drawn here. The gain fault stays in biquad1's
+       schematic. The model fault (``tests/faults/channel_code_order.patch``)
+       now rotates biquad2's six-bit bus in ``ip/channel.spice`` (code 26
+       reads as 13), and model_f0 reads -6.94 % under it at tt (signoff sim
+       on a patched copy). The faults check of every run applies both.
+   * - R21
+     - At the hot crossing the estimate reads 2 % high with the amplifier's
+       crossover out of its band, and with even sums code 0 assumed at -1
+       loses to +2 at code 1.
+     - Blocks the 1 % aim there, and the 5 % row with even sums
+     - The value assumed at code 0 scales with the periods an estimate; the
+       controller keeps one period, so every sum is odd and -1 stands.
+     - The controller testbench checks that every estimate's sum is odd and
+       covers +1 and +3 at the lowest estimated code. The fine-mode cal run
+       at the hot crossing (ss, 1.62 V, 85 C, high R and C) reads R(5) of +1,
+       -1 and +1 at codes 4, 2 and 3 and ends at code 3, +0.27 %, within the
+       stretch row ``cal_fine_hot_crossing`` (signoff sim of 2026-12-22 at
+       commit 35db6ae, extracted core). Before X moved to the C1 bottom
+       plates the same run ended at code 2, +1.89 %.
+
