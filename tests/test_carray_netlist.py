@@ -89,11 +89,15 @@ def test_ports_carry_six_code_bits():
     assert "xdrv5 c5 vss vss vdd vdd gate5" in text
 
 
+def made_up_array(plates):
+    """Six bits of exactly binary weight, each element's plates written as plates formats them."""
+    return "\n".join(f"xcb{bit}_0 {plates.format(bit=bit)} sky130_fd_pr__cap_mim_m3_1 w=5.0 "
+                     f"l={2**bit * 2.0 - 0.15:.3f}" for bit in range(6))
+
+
 def test_smallest_step_known_arrays():
     print("checking the code step on made-up arrays")
-    lines = [f"xcb{bit}_0 top plate{bit} sky130_fd_pr__cap_mim_m3_1 w=5.0 l={2**bit * 2.0 - 0.15:.3f}"
-             for bit in range(6)]
-    text = "\n".join(lines)
+    text = made_up_array("top plate{bit}")
     assert carray.smallest_step(text, carray.CA, carray.DW) == pytest.approx(1.0, abs=1e-3)
 
     # a half-size MSB goes backwards at code 32, a doubled LSB stands still at code 1 to 2
@@ -105,9 +109,7 @@ def test_smallest_step_known_arrays():
 
 def test_smallest_step_reads_both_plate_orders():
     print("checking the code step with x on either plate")
-    lines = [f"xcb{bit}_0 plate{bit} top sky130_fd_pr__cap_mim_m3_1 w=5.0 l={2**bit * 2.0 - 0.15:.3f}"
-             for bit in range(6)]
-    text = "\n".join(lines)
+    text = made_up_array("plate{bit} top")
     assert carray.smallest_step(text, carray.CA, carray.DW) == pytest.approx(1.0, abs=1e-3)
     half = text.replace("l=63.850", "l=31.850")
     assert carray.smallest_step(half, carray.CA, carray.DW) < 0
