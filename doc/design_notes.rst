@@ -437,7 +437,8 @@ to ground, so the capacitance at X fell with the code: the extracted core
 read -1.05 % and +0.92 % in f0 against its schematic at codes 0 and 63 (shape
 bench, tt, commit b66fd12), and the model bench measured C1 at X 7.4, 3.2 and
 0.6 % above the schematic arrays at codes 0, 26 and 63. The model sweep then
-gave +1.51 % at worst in fine mode with chop high inside +-15 % of R and C.
+gave +1.51 % at worst in fine mode with chop high inside +-15 % of R and C
+(``make sweep`` of the model of commit 012d235).
 
 X is now on the met3 bottom plate of every C1 element and the switched side on
 the capm. The plates' capacitance to the substrate stays at X, where the fixed
@@ -451,7 +452,8 @@ apart was tried and made it worse (f0 -0.33 % and +0.43 % at codes 0 and 63),
 because two tracks side by side also screen each other from the substrate,
 so the tracks keep their order. The model sweep in fine mode with chop high
 now ends within +1.33 % (``make sweep`` at commit 3ffac37), and the cal bench
-at the hot crossing went from +1.89 % (code 2) to +0.27 % (code 3).
+at the hot crossing went from +1.89 % (code 2) to +0.27 % (code 3) (signoff
+sim runs of 2026-12-22 at a trtol of 3, extracted core).
 
 Chip clock of both modes
 ------------------------
@@ -540,9 +542,11 @@ The first CI run of the six-bit channel (commit 9dc026d, under ``taskset -c
 0,1``) took 105.3 CPU minutes, 81 of them in the nine cal runs, with
 ``make crossings`` running on the other cores. The five-bit row now runs the
 specification's search of five estimates (``fine`` and ``chop`` low, 365
-chips, 4.5 in place of 8.4 CPU minutes, code 24 and +0.35 % at tt), and the
+chips, 4.7 in place of 8.4 CPU minutes, code 24 and +0.35 % at tt), and the
 thd bench steps at 4 ns in place of 2 ns (a third faster, THD within
 0.001 dB at every corner). A 20 ns step limit in the cal bench saved nothing.
+The CI run of commit d030a17, with nothing else running, then took 96.7 CPU
+minutes.
 
 The trim search of the static benches tried every code with an ``.ac`` run,
 64 of them with six bits. It now finds the last code above 2.11 MHz by

@@ -199,7 +199,8 @@ plainly where that test does not exist yet.
        fault the transistors move and the model does not: at tt, code 13
        gives 1.858 MHz on transistors and f0_err_pct reads +11.65 %
        (``signoff sim`` on a patched copy, 2026-12-22). The faults check of
-       ``signoff/baton_tune.toml`` runs it at every corner.
+       ``signoff/baton_tune.toml`` runs it at every corner. With six bits the
+       patch rotates the bus instead (R20).
    * - R16
      - The other order of the cells lowers the resistor floor, but not below
        150 uV at every corner.
@@ -262,9 +263,11 @@ IP was run for it.
      - The cal bench's rows run in the default mode (chop and fine high);
        the five-bit mode has one run at tt (row ``cal_five_bit``); further
        transistor runs of a mode are make targets.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` (README). The cal bench runs
+     - ``.ci/run`` timed under ``taskset -c 0,1`` at commit d030a17: 49.2
+       minutes of wall time and 96.7 CPU minutes (README). The cal bench runs
        at a trtol of 3 and a 10 ns step limit, with every strobed decision
-       checked (rows ``cal_decisions``).
+       checked (rows ``cal_decisions``), and the five-bit row runs the
+       search of five estimates.
    * - R20
      - Planted faults in a netlist stop being simulated once its cell has a
        layout key, and split code buses stop the channel patch from applying.
@@ -274,8 +277,9 @@ IP was run for it.
      - No new cell is drawn here. The gain fault stays in biquad1's
        schematic. The model fault (``tests/faults/channel_code_order.patch``)
        now rotates biquad2's six-bit bus in ``ip/channel.spice`` (code 26
-       reads as 13), and model_f0 reads -6.94 % under it at tt (signoff sim
-       on a patched copy). The faults check of every run applies both.
+       reads as 13), and model_f0 reads -6.07 to -7.43 % under it over the three
+       corners (faults check of the CI run of commit d030a17). The faults
+       check of every run applies both.
    * - R21
      - At the hot crossing the estimate reads 2 % high with the amplifier's
        crossover out of its band, and with even sums code 0 assumed at -1
@@ -287,7 +291,7 @@ IP was run for it.
        covers +1 and +3 at the lowest estimated code. The fine-mode cal run
        at the hot crossing (ss, 1.62 V, 85 C, high R and C) reads R(5) of +1,
        -1 and +1 at codes 4, 2 and 3 and ends at code 3, +0.27 %, within the
-       stretch row ``cal_fine_hot_crossing`` (signoff sim of 2026-12-22 at
-       commit 35db6ae, extracted core). Before X moved to the C1 bottom
-       plates the same run ended at code 2, +1.89 %.
+       stretch row ``cal_fine_hot_crossing`` (CI run of commit d030a17,
+       extracted core). Before X moved to the C1 bottom plates the same run
+       ended at code 2, +1.89 % (signoff sim of 2026-12-22).
 

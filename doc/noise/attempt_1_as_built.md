@@ -13,8 +13,9 @@ that its trim search finds.
 | first `signoff run` of the channel, 2026-12-21 | aaca474 | schematic, five-bit arrays | 203.4 | 200.9 | 212.8 |
 | `.ci/run` of the landing before the sixth bit, 2026-12-22 | c2aa182 | biquad2 extracted, five-bit arrays | 203.5 | 195.4 | 212.2 |
 | `make noise-attempts`, copy with no patch, 2026-12-22 | 35db6ae | schematic, six-bit arrays | 199.5 | 193.2 | 207.7 |
+| `.ci/run` of the six-bit channel, 2026-12-23 | d030a17 | biquad2 extracted, six-bit arrays | 205.6 | 197.4 | 211.2 |
 
-Figures in uVrms. The schematic run of 35db6ae simulates biquad2 from
+Figures in uVrms. The CI run of d030a17 is the row's best figure as built. The schematic run of 35db6ae simulates biquad2 from
 `ip/biquad2.spice`, whose C1 fixed parts leave out the 1047 fF that the drawn
 wiring adds, so it reads a little lower than the extracted core. The same
 copy gives 181.3 and 221.4 uVrms at tt with -20 and 85 C.
