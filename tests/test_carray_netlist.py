@@ -95,9 +95,10 @@ def made_up_array(plates):
                      f"l={2**bit * 2.0 - 0.15:.3f}" for bit in range(6))
 
 
-def test_smallest_step_known_arrays():
-    print("checking the code step on made-up arrays")
-    text = made_up_array("top plate{bit}")
+@pytest.mark.parametrize("plates", ["top plate{bit}", "plate{bit} top"])
+def test_smallest_step_known_arrays(plates):
+    print(f"checking the code step on made-up arrays written {plates}")
+    text = made_up_array(plates)
     assert carray.smallest_step(text, carray.CA, carray.DW) == pytest.approx(1.0, abs=1e-3)
 
     # a half-size MSB goes backwards at code 32, a doubled LSB stands still at code 1 to 2
@@ -107,15 +108,9 @@ def test_smallest_step_known_arrays():
     assert carray.smallest_step(double, carray.CA, carray.DW) == pytest.approx(0.0, abs=1e-9)
 
 
-def test_smallest_step_reads_both_plate_orders():
-    print("checking the code step with x on either plate")
-    text = made_up_array("plate{bit} top")
-    assert carray.smallest_step(text, carray.CA, carray.DW) == pytest.approx(1.0, abs=1e-3)
-    half = text.replace("l=63.850", "l=31.850")
-    assert carray.smallest_step(half, carray.CA, carray.DW) < 0
-
+def test_smallest_step_needs_x_on_every_element():
     # an element that does not reach x belongs to no bit
-    stray = text.replace("xcb3_0 plate3 top", "xcb3_0 plate3 vss")
+    stray = made_up_array("plate{bit} top").replace("xcb3_0 plate3 top", "xcb3_0 plate3 vss")
     with pytest.raises(ValueError):
         carray.smallest_step(stray, carray.CA, carray.DW)
 
