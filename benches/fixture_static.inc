@@ -40,8 +40,8 @@ xdload d 0 0 vdd vdd dbuf sky130_fd_sc_hd__buf_1
 * stepping that follows left the comparator's hold latch at its symmetric point
 * (d = d_b, 0.68 V at ss_cold). The CMFB and tail guesses follow the supply
 * through the three corners. biquad2's inner nodes are left out, because its
-* extraction names them otherwise, so at tt its amplifier still takes source
-* stepping, which reaches the same analog operating point.
+* extraction names them otherwise, so at tt its amplifier still takes gmin or
+* source stepping, which reaches the same analog operating point.
 .nodeset v(d)=0 v(xdut.xcmp.d_b)={vdd}
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.mid1p)={vdd/2} v(xdut.mid1n)={vdd/2}
 .nodeset v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.sum1p)={vdd/2} v(xdut.sum1n)={vdd/2}
