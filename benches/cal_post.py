@@ -169,13 +169,13 @@ def decisions(time, vout, clkb, d, supply, start, stop, margin=DECISION_MARGIN_V
     rises = crossings(time, clkb, supply / 2, rising=True)
     rises = rises[(rises > start) & (rises < stop)][1:]
     falls = crossings(time, clkb, supply / 2, rising=False)
+    following = np.searchsorted(falls, rises, side="right")
     errors, checked, smallest = 0, 0, math.inf
-    for edge in rises:
-        later = falls[falls > edge]
-        if len(later) == 0:
+    for edge, index in zip(rises, following):
+        if index == len(falls):
             break
         value = float(np.interp(edge, time, vout))
-        decided = float(np.interp(later[0], time, d)) > supply / 2
+        decided = float(np.interp(falls[index], time, d)) > supply / 2
         smallest = min(smallest, abs(value))
         if abs(value) < margin:
             continue
