@@ -7,7 +7,7 @@ channel gain and biquad2 shape
 
 .control
 set num_threads=1
-save v(vdd) v(d) v(xdut.xcmp.d_b) v(outp) v(outn) v(xdut.mid1p) v(xdut.mid1n)
+save v(vdd) v(outp) v(outn) v(xdut.mid1p) v(xdut.mid1n)
 .include $ROOT/benches/trim_search.inc
 
 * DC gain at the trimmed code

@@ -48,6 +48,8 @@ xdload d 0 0 vdd vdd dbuf sky130_fd_sc_hd__buf_1
 .nodeset v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2} v(xdut.sum2p)={vdd/2} v(xdut.sum2n)={vdd/2}
 .nodeset v(xdut.xbiquad1.xota.cmb)={0.65+1.46*(vdd-1.8)} v(xdut.xbiquad1.xota.tail)={0.30+0.70*(vdd-1.8)}
 
-* Pull d down weakly, so that the latch leaves its symmetric point wherever
-* the operating point still needs gmin or source stepping
+* Pull d down weakly, so that the comparator's hold latch does not rest at its
+* symmetric point, drawing crossover current in its gates, wherever the
+* operating point still needs gmin or source stepping. No row reads the latch
+* here: this is a bench aid.
 rdpull d 0 10meg

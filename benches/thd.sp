@@ -8,7 +8,7 @@ channel distortion at 200 kHz
 .control
 set num_threads=1
 set fourgridsize=1024
-save v(vdd) v(d) v(xdut.xcmp.d_b) v(outp) v(outn)
+save v(vdd) v(outp) v(outn)
 .include $ROOT/benches/trim_search.inc
 
 * 600 mVpp differential at the output, unit gain

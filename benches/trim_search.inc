@@ -1,18 +1,15 @@
 * trim search: the code whose -3 dB frequency lies nearest 2.11 MHz
-* A deck that narrows its saved vectors must keep v(vdd), v(d) and v(xdut.xcmp.d_b)
-* among them, because the code levels and the latch check read them.
+* A deck that narrows its saved vectors must keep v(vdd) among them, because
+* the code levels read it.
 * The cutoff falls as the code rises, so six steps of successive approximation
 * find the last code above 2.11 MHz, and the nearer of it and the next code wins.
 * This first operating point, at code 0, only reads the supply for the code
-* levels and the hold latch's state. Where Newton, gmin and source stepping all
-* fail (thd bench, mismatch sample 3 at tt) ngspice falls back to a transient
-* operating point, whose supply is exact and whose latch the pull-down on d
-* resolves, and every analysis below solves its own operating point.
+* levels. Where Newton, gmin and source stepping all fail (thd bench, mismatch
+* sample 3 at tt) ngspice falls back to a transient operating point, whose
+* supply is exact, and every analysis below solves its own operating point.
 op
 let supply = v(vdd)
 set supply_level = "$&supply"
-let split = abs(v(d)-v(xdut.xcmp.d_b))
-echo "hold_latch_split_v = $&split"
 set trim_code = 0
 set trim_miss = 1e12
 set prefix = 0
