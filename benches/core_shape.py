@@ -7,6 +7,7 @@ copy uses arrays whose fixed parts hold the whole 0.70 Cnom, because the
 project's arrays leave out what the drawn wiring adds.
 """
 
+import math
 import os
 import pathlib
 import re
@@ -18,6 +19,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import carray_netlist  # noqa: E402
 
 ARRAYS = ("14p79", "0p96")
+CODES = (0, 26, 63)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -71,6 +73,17 @@ def figures(log):
     return values
 
 
+def worst_shift(values):
+    """The f0 shift of largest magnitude over CODES, with its sign."""
+    shifts = []
+    for code in CODES:
+        value = values.get(f"f0_shift_pct_code{code}")
+        if value is None or not math.isfinite(value):
+            raise ShapeError(f"no f0 shift at code {code}")
+        shifts.append(value)
+    return max(shifts, key=abs)
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -103,8 +116,7 @@ def main():
         return 1
     try:
         values = figures(run.stdout)
-        if len([name for name in values if name.startswith("f0_shift_pct_code")]) != 3:
-            raise ShapeError("ngspice printed fewer than three f0 shifts")
+        values["f0_shift_pct_worst"] = worst_shift(values)
     except ShapeError as error:
         print(f"core_shape: {error}", file=sys.stderr)
         return 1

@@ -72,3 +72,45 @@ def test_bench_sweeps_both_ends_and_the_nominal_code():
 def test_reference_without_arrays_fails():
     with pytest.raises(shape.ShapeError):
         shape.reference(".subckt biquad2 a b\nr1 a b 1k\n.ends biquad2\n")
+
+
+def shifts(code0, code26, code63):
+    return {"f0_shift_pct_code0": code0, "f0_shift_pct_code26": code26, "f0_shift_pct_code63": code63,
+            "q_shift_pct_code0": 5.0}
+
+
+def test_worst_shift_known_answer():
+    assert shape.worst_shift(shifts(-0.24, -0.001, 0.41)) == 0.41
+
+
+def test_worst_shift_keeps_the_sign():
+    assert shape.worst_shift(shifts(-0.41, 0.02, 0.24)) == -0.41
+
+
+@pytest.mark.parametrize("order", [(0.1, -0.2, 0.3), (0.3, -0.2, 0.1)])
+def test_worst_shift_in_both_orders(order):
+    assert shape.worst_shift(shifts(*order)) == 0.3
+
+
+def test_worst_shift_reads_only_the_f0_shifts():
+    values = shifts(0.1, 0.0, -0.1)
+    values["f0_drawn_mhz_code0"] = 2.85
+    assert shape.worst_shift(values) == 0.1
+
+
+def test_worst_shift_of_a_missing_code_fails():
+    values = shifts(0.1, 0.0, 0.2)
+    del values["f0_shift_pct_code63"]
+    with pytest.raises(shape.ShapeError):
+        shape.worst_shift(values)
+
+
+def test_worst_shift_of_a_garbled_log_fails():
+    values = shape.figures("f0_shift_pct_code0 = 0.1\nf0_shift_pct_code26 = nan\nf0_shift_pct_code63 = 0.2\n")
+    with pytest.raises(shape.ShapeError):
+        shape.worst_shift(values)
+
+
+def test_worst_shift_codes_are_the_bench_codes():
+    bench = (ROOT / "benches" / "core_shape.inc").read_text()
+    assert f"foreach code {' '.join(str(code) for code in shape.CODES)}\n" in bench
