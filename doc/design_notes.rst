@@ -455,6 +455,69 @@ now ends within +1.33 % (``make sweep`` at commit 3ffac37), and the cal bench
 at the hot crossing went from +1.89 % (code 2) to +0.27 % (code 3) (signoff
 sim runs of 2026-12-22 at a trtol of 3, extracted core).
 
+Plate tracks over x
+-------------------
+
+After X moved to the C1 bottom plates, the shape bench still read -0.24 % and
++0.41 % in f0 at codes 0 and 63 (tt, commit 6880671), and the row judged code
+26 alone, where the wiring was fitted. A bit that is off passes nearly all of
+its plate's capacitance to ground on to X, in series with the bit, while a
+bit that is on adds only the plate's capacitance to X. Inside the C1 rows a
+plate track has X above it and the substrate below, but under the C2 row, the
+dummy row and in the bus band it sees only ground. For plate 5 Magic counted
+59 fF to xp against about 110 fF to vss and vocm.
+
+The row now takes the largest shift over codes 0, 26 and 63. Two of the three
+allowed attempts were made, each with the wiring left out of the C1 fixed part
+re-derived at code 26 (shape bench, ``signoff sim ... shape --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Wiring of carray_14p79
+     - Code 0
+     - Code 26
+     - Code 63
+     - Kept
+   * - The tracks of bits 4 and 5 over a 0.9 um met1 strip on x from the
+       bottom of the C1 plates to below their bus rows, each half's strips
+       joined by an li runner to its x collector
+     - 1221.3 fF
+     - -0.07 %
+     - -0.01 %
+     - +0.27 %
+     - no, code 63 within 0.03 % of the limit
+   * - The same strips along the tracks' whole length, from their landings
+     - 1473.8 fF
+     - +0.27 %
+     - -0.01 %
+     - +0.06 %
+     - yes (commit 62e9e6d)
+
+Code 0 against code 26 turns bits 1, 3 and 4 over and code 63 bits 0, 2 and 5,
+so the strips of bit 4 move mainly code 0 and those of bit 5 code 63. Both
+layouts were screened first on a nodal model of Magic's capacitances (a
+development script, not kept), which came within 0.06 % of the bench on both
+attempts. In that model the C1 part of the kept layout stays within 0.06 % at
+the three codes, and the +0.27 % at code 0 comes from C2. A C2 bit that is on
+adds the 0.5 fF from its plate to out and its coupling to the neighbouring
+plates, 1.2 to 2.1 fF a bit against the 672 fF of C2 at code 0. Whole-length
+strips on bit 5 with the short strips of the first attempt on bit 4 gave
+-0.03 % and +0.02 % at codes 0 and 63 in the model but -0.35 % at code 40, so that
+layout was not taken to the bench. The same deck run at codes 4, 8, 12, 16,
+32, 40, 48 and 56 on the kept layout reads +0.27, +0.19, +0.07, +0.15, +0.01,
+-0.04, -0.08 and -0.04 % (a development run, not in CI). The Q shift is -0.28,
+-0.01 and +0.33 % at codes 0, 26 and 63.
+
+The wiring left out of the fixed part grew by 427 fF, most of it the strips'
+capacitance to the substrate, which does not follow the MIM corners. At
+ss_cold the shifts at codes 0, 26 and 63 went from +0.55, +0.58 and +0.78 % to
++1.26, +0.74 and +0.59 %, and at ff_hot from -1.18, -0.66 and -0.02 % to
+-0.89, -0.87 and -0.55 % (shape bench, commit 6880671 against 62e9e6d). The
+core keeps its 171.5 by 656.2 um, and ``signoff run signoff/biquad2.toml``
+ends in SIGNOFF PASS with pm_extracted at 71.9 deg (ss_cold, code 0).
+
 Chip clock of both modes
 ------------------------
 

@@ -51,7 +51,7 @@ chop high, the product's default. Rows marked open stand in
 | pm_dm2, codes 0 and 63 | 55 deg | 79.1 deg | ff_hot, code 63 | met |
 | pm_cm1, codes 0 and 63 | 55 deg | 77.9 deg | ss_cold, code 0 | met |
 | pm_cm2, codes 0 and 63 | 55 deg | 72.0 deg | ss_cold, code 0 | met |
-| pm_extracted, biquad2 alone, codes 0 and 63 | 55 deg | 72.0 deg | ss_cold, code 0 | met |
+| pm_extracted, biquad2 alone, codes 0 and 63 | 55 deg | 71.9 deg (biquad2 signoff run of 62e9e6d) | ss_cold, code 0 | met |
 | model_f0, model against transistors, codes 0, 26 and 63 | within 3 % | -0.65 % | ff_hot | met |
 | logic_bench, logic_reset | 0 | 0 | Icarus | met |
 | flow_route | 0 | 0 | OpenROAD | met |
@@ -70,7 +70,7 @@ The project's own rows, from the same run:
 | stim_skew, strobe clock to stimulus | 1 ns | 0.79 ns | ss_cold | met |
 | latch_recovery, outputs held at either rail | 5 us | 2.42 us | ss_cold | met |
 | hold_latch_noise, hold_latch_thd, latch resolved in the operating point | at least 1.5 V | 1.62 V | ss_cold | met |
-| core_f0_shift, extracted biquad2 against its schematic at code 26 | within 0.3 % | -0.001 % | tt | met |
+| core_f0_shift, extracted biquad2 against its schematic, worst of codes 0, 26 and 63 | within 0.3 % | +0.27 % (shape bench of 62e9e6d) | tt, code 0 | met |
 
 `signoff/biquad2.toml` passes DRC in the kit's KLayout deck and in Magic's
 full rules, LVS, and the extraction in the same run, and its layout fault is
@@ -115,16 +115,19 @@ estimates screened on the model did not narrow it. The datasheet compares the
 sweep with the reference paper.
 
 The shape bench simulates the extracted biquad2 beside its schematic with
-whole fixed parts, on one source (tt, CI run):
+whole fixed parts, on one source (`signoff sim signoff/baton_tune.toml shape
+--corner tt --samples 0` at commit 62e9e6d):
 
 | corner | code | f0 extracted | f0 schematic | shift | Q extracted | Q schematic |
 |---|---|---|---|---|---|---|
-| tt | 0 | 2.849 MHz | 2.856 MHz | -0.24 % | 1.352 | 1.349 |
-| tt | 26 | 2.029 MHz | 2.029 MHz | -0.00 % | 1.327 | 1.327 |
-| tt | 63 | 1.442 MHz | 1.436 MHz | +0.41 % | 1.312 | 1.312 |
+| tt | 0 | 2.864 MHz | 2.856 MHz | +0.27 % | 1.345 | 1.349 |
+| tt | 26 | 2.028 MHz | 2.029 MHz | -0.01 % | 1.327 | 1.327 |
+| tt | 63 | 1.437 MHz | 1.436 MHz | +0.06 % | 1.317 | 1.312 |
 
 The MIM corners move the arrays and not the wiring that the fixed parts
-count, so the row holds the typical corner only.
+count, so the row holds the typical corner only. At ss_cold the same bench at
+the same commit reads +1.26, +0.74 and +0.59 % at codes 0, 26 and 63, and at ff_hot -0.89,
+-0.87 and -0.55 %.
 
 The noise row is open after three recorded attempts (`doc/noise`): the
 specified resistors with ideal amplifiers leave 179 to 218 uVrms over the band
@@ -331,6 +334,11 @@ amplifier.
 - Each capm leaves through a pad at one end instead of a metal4 strap over its
   length, because Magic counts metal4 over metal3 across the element as
   capacitance beside the device.
+- The plate tracks of C1 bits 4 and 5 run over met1 strips on X along their
+  whole length, joined by an li runner below each half's plate rows. A bit
+  that is off passes its plate's capacitance to ground on to X, and one that
+  is on adds only the plate's capacitance to X, so the strips keep the
+  capacitance at X from falling with the code.
 - The six 20 kOhm resistors are six straight strips of one device each, in the
   order R1p R2p R3p R3n R2n R1n with a shorted dummy strip at each end.
 - The amplifier's input pair is a cross-coupled quad in its own guard ring,
@@ -339,10 +347,11 @@ amplifier.
 
 The drawn wiring adds capacitance at X, between out and sum, and on the plates
 of the bits that are off. The fixed parts of the two biquad2 arrays leave that
-out (1046.9 fF of C1 and 14.5 fF of C2, `scripts/carray_netlist.py`), so that
+out (1473.8 fF of C1 and 14.5 fF of C2, `scripts/carray_netlist.py`), so that
 the extracted core matches the schematic with whole fixed parts at code 26 and
 tt. The shape bench (`benches/core_shape.py`) simulates both side by side in
-every run and prints f0 and Q at codes 0, 26 and 63.
+every run and prints f0 and Q at codes 0, 26 and 63, and the shift of largest
+magnitude of the three, which the row core_f0_shift judges.
 
 `signoff/biquad2.toml` signs the core off on its own: DRC in the kit's KLayout
 deck and in Magic's full rules, LVS, a capacitance extraction, and the row

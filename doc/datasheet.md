@@ -163,10 +163,11 @@ codes that a row names. The cal bench runs fine mode with chop high.
 | stim_skew, strobe clock to stimulus | at most 1 | 0.38 | 0.48 | 0.79 | ns | extracted biquad2, cal bench |
 | latch_recovery, outputs held at either rail | at most 5 | 0.21 | 1.09 | 2.42 | us | extracted biquad2, recover bench |
 | hold_latch_noise and hold_latch_thd, split in the operating point | at least 1.5 | 1.62 | 1.80 | 1.98 | V | extracted biquad2, noise and thd benches |
-| core_f0_shift, extracted biquad2 against its schematic, code 26 | -0.3 to 0.3 | | -0.001 | | % | extracted biquad2, shape bench |
+| core_f0_shift, extracted biquad2 against its schematic, worst of codes 0, 26 and 63 | -0.3 to 0.3 | | +0.27 | | % | extracted biquad2, shape bench of 62e9e6d |
 
 The pm_extracted row of `signoff/biquad2.toml` holds the second biquad's
-amplifier alone on its extracted core (72.0 deg worst, ss_cold at code 0),
+amplifier alone on its extracted core (71.9 deg worst, ss_cold at code 0, in
+`signoff run signoff/biquad2.toml` at commit 62e9e6d),
 and that configuration also passes DRC in the kit's KLayout deck and in
 Magic's full rules and LVS.
 
