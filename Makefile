@@ -33,14 +33,14 @@ logic:
 # chip clock of both modes, chosen on the model bench's parameters at the typical
 # corner, for example make chip-clock MODEL_SIM="--samples 0 --schematic"
 MODEL_SIM ?= --samples 0
-chip-clock: rtl logic
+chip-clock: rtl extract logic
 	signoff sim signoff/baton_tune.toml model --corner tt $(MODEL_SIM) --out build/chip_clock/params
 	$(PYTHON) scripts/chip_clock.py build/chip_clock/params/spec/model/tt/model.params \
 	  --include benches/chip_clock.inc
 
 # decision tables of the model at the project's chip clock for the controller testbench
 CASE_PARAMS := build/cases/params/spec/model/tt/model.params
-cases: rtl logic
+cases: rtl extract logic
 	signoff sim signoff/baton_tune.toml model --corner tt $(MODEL_SIM) --out build/cases/params
 	$(PYTHON) scripts/chip_clock.py $(CASE_PARAMS) --clock-include benches/chip_clock.inc \
 	  --case tests/cases/ctrl_model_chop0.txt --case-fine 0 --case-chop 0 --case-rc 1.2 --case-offset-mv=10
@@ -52,18 +52,22 @@ cases: rtl logic
 	  --case tests/cases/ctrl_model_fine_chop1.txt --case-fine 1 --case-chop 1 --case-rc 1.05 --case-offset-mv=-10
 
 # one bench at one corner while working, for example make bench BENCH=ac CORNER=ss_cold
-bench: rtl
+bench: rtl extract
 	signoff sim signoff/baton_tune.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# calibrate at the typical corner and print the code and the cutoff
-cal: rtl
-	signoff sim signoff/baton_tune.toml cal --corner tt --samples 0
+# calibrate once in the default mode at the typical corner and print the code and the cutoff
+CAL_OUT := build/cal
+cal: rtl extract
+	@echo "calibrating at tt in the default mode, log in $(CAL_OUT).log"
+	@signoff sim signoff/baton_tune.toml cal --corner tt --samples 0 --at temp=27 --at fine=1 --at chop=1 \
+	  --out $(CAL_OUT) > $(CAL_OUT).log 2>&1 || { cat $(CAL_OUT).log; exit 1; }
+	@grep -o -E '(final_code|oor|f3db_mhz|f3db_err_pct)=[^,]+' $(CAL_OUT).log
 
 # every bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_low_rc ff_hot_high_rc ss_hot_high_rc_lv ff_hot_high_rc_lv
 CROSSING_BENCHES ?= cal ac loop recover thd noise
 JOBS ?= 2
-crossings: rtl
+crossings: rtl extract
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  echo "crossing $$corner"; \
