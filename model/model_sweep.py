@@ -37,8 +37,8 @@ def parse_case(line):
     flags = (fine, chop, oor, done)
     if not (0 <= code <= 63 and all(flag in (0, 1) for flag in flags) and chips > 0 and f3db > 0):
         raise SweepError(f"case out of range: {line.strip()}")
-    if not fine and code % 2:
-        raise SweepError(f"odd code {code} from the five-bit search: {line.strip()}")
+    if not fine and not chop and code % 2:
+        raise SweepError(f"odd code {code} from one five-bit search: {line.strip()}")
     return {"r_pct": round(100 * (r_scale - 1)), "c_pct": round(100 * (c_scale - 1)), "fine": fine, "chop": chop,
             "offset_mv": offset, "code": code, "oor": oor, "done": done, "chips": chips, "f3db_mhz": f3db / 1e6,
             "error_pct": error}

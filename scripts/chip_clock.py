@@ -231,10 +231,28 @@ def search_result(prefix, low_r, high_r, fine):
     return code, code == 0
 
 
+def crossing_terms(prefix, low_r, high_r):
+    """Prefix and the sizes of the bracketing R(5) that place a six-bit search's crossing.
+
+    The crossing lies at prefix + L/(L + H). A search that ran to the top code
+    counts as a tie between the two top codes, and code 0 counts as R(5) = -1.
+    """
+    if prefix == CODES - 1:
+        return CODES - 2, 1, 1
+    return prefix, 1 if prefix == 0 else -low_r, high_r
+
+
 def combine(first, second, fine):
-    """Average of the two chopped searches in steps of the mode, halves rounding up."""
-    step = 1 if fine else 2
-    return ((first + second + step) // 2) & ~(step - 1)
+    """Code of the two chopped searches, each given as (code, prefix, low size, high size).
+
+    Five bits take the exact mean of the two even codes. Six bits take the code
+    nearest the mean of the two interpolated crossings, the upper on a tie as in
+    one search, which puts the half above when L1 L2 >= H1 H2.
+    """
+    if not fine:
+        return (np.asarray(first[0]) + np.asarray(second[0])) // 2
+    upper = np.asarray(first[2]) * np.asarray(second[2]) >= np.asarray(first[3]) * np.asarray(second[3])
+    return (np.asarray(first[1]) + np.asarray(second[1]) + 1 + upper.astype(int)) // 2
 
 
 def calibrate(values, rc, chip_hz, fine, chop, offset=0.0, chips=None, record=False):
@@ -247,12 +265,12 @@ def calibrate(values, rc, chip_hz, fine, chop, offset=0.0, chips=None, record=Fa
         raise ValueError(f"the chip stream holds {chips.size} cycles, a calibration needs {cycles}")
     x = 2.0 * chips[:cycles] - 1.0
 
-    # Discretise every code at every RC product
-    codes = np.tile(np.arange(CODES), rc.size)
-    phi, gamma = discretise(values, codes, np.repeat(rc, CODES), chip_hz)
-    phi = phi.reshape(rc.size, CODES, NODES, NODES)
-    gamma = gamma.reshape(rc.size, CODES, NODES)
-    rows = np.arange(rc.size)
+    # Discretise every code at every distinct RC product
+    products, rows = np.unique(rc, return_inverse=True)
+    codes = np.tile(np.arange(CODES), products.size)
+    phi, gamma = discretise(values, codes, np.repeat(products, CODES), chip_hz)
+    phi = phi.reshape(products.size, CODES, NODES, NODES)
+    gamma = gamma.reshape(products.size, CODES, NODES)
 
     state = np.zeros((rc.size, NODES))
     trial = np.full(rc.size, 32)
@@ -284,19 +302,20 @@ def calibrate(values, rc, chip_hz, fine, chop, offset=0.0, chips=None, record=Fa
         if bit > 6 - per_search:
             trial = prefix | (1 << (bit - 1))
             continue
-        searches.append([search_result(prefix[i], low_r[i], high_r[i], fine) + (prefix[i],)
-                         for i in range(rc.size)])
+        searches.append([search_result(prefix[i], low_r[i], high_r[i], fine)
+                         + crossing_terms(prefix[i], low_r[i], high_r[i]) for i in range(rc.size)])
         prefix[:] = 0
         trial[:] = 32
 
-    codes = np.array([[result[0] for result in search] for search in searches])
-    flags = np.array([[result[1] for result in search] for search in searches])
-    bottom = np.array([[result[2] == 0 for result in search] for search in searches])
+    # Columns per search: code, oor, then the crossing's prefix and bracket sizes
+    columns = np.array(searches, dtype=int).transpose(0, 2, 1)
+    codes, flags = columns[:, 0], columns[:, 1].astype(bool)
     if chop:
-        outcome = {"code": combine(codes[0], codes[1], fine), "oor": flags[0] | flags[1]}
+        first, second = (columns[index][[0, 2, 3, 4]] for index in (0, 1))
+        outcome = {"code": combine(first, second, fine), "oor": flags[0] | flags[1]}
     else:
         outcome = {"code": codes[0], "oor": flags[0]}
-    outcome.update(searches=codes, bottom=bottom.any(axis=0))
+    outcome.update(searches=codes, bottom=(columns[:, 2] == 0).any(axis=0))
     if record:
         outcome.update(decisions=decisions, history=history)
     return outcome

@@ -150,12 +150,53 @@ def test_range_ends_of_both_modes():
     assert model.search_result(62, -1, 0, 0) == (62, True)
 
 
-def test_average_in_steps_of_the_mode_both_orders():
-    print("the chopped average rounds up, in steps of two with fine low")
-    assert model.combine(27, 34, 1) == model.combine(34, 27, 1) == 31
-    assert model.combine(27, 28, 1) == 28
-    assert model.combine(26, 36, 0) == model.combine(36, 26, 0) == 32
-    assert model.combine(26, 34, 0) == 30
+def test_crossing_terms_at_the_ends():
+    print("a search at the top code ties between 62 and 63, and code 0 counts as R(5) = -1")
+    assert model.crossing_terms(24, -3, 1) == (24, 3, 1)
+    assert model.crossing_terms(0, -7, 3) == (0, 1, 3)
+    assert model.crossing_terms(63, -5, 9) == (62, 1, 1)
+
+
+def search(prefix, low_r, high_r, fine=1):
+    """One search as combine takes it: code, then the crossing terms."""
+    return (model.search_result(prefix, low_r, high_r, fine)[0],) + model.crossing_terms(prefix, low_r, high_r)
+
+
+def test_five_bit_mean_is_exact_in_both_orders():
+    print("five bits take the exact mean of two even codes, odd codes included")
+    assert model.combine((26,), (36,), 0) == model.combine((36,), (26,), 0) == 31
+    assert model.combine((26,), (28,), 0) == model.combine((28,), (26,), 0) == 27
+    assert model.combine((26,), (34,), 0) == 30
+    assert model.combine((0,), (2,), 0) == 1
+
+
+def test_six_bit_half_follows_the_crossings_in_both_orders():
+    print("six bits take the code nearest the mean of the interpolated crossings")
+    # Crossings 26.5 and 27.5 from ties: mean 27, below the mean 27.5 of the codes
+    assert model.combine(search(26, -1, 1), search(27, -1, 1), 1) == 27
+    assert model.combine(search(27, -1, 1), search(26, -1, 1), 1) == 27
+
+    # Crossings 26.25 and 27.25: mean 26.75, above the mean 26.5 of the codes
+    assert model.combine(search(26, -1, 3), search(27, -1, 3), 1) == 27
+
+    # Codes 27 and 28 from crossings 26.83 and 28.25 (up), or 26.5 and 28.25 (down)
+    assert model.combine(search(26, -5, 1), search(28, -1, 3), 1) == 28
+    assert model.combine(search(28, -1, 3), search(26, -5, 1), 1) == 28
+    assert model.combine(search(26, -1, 1), search(28, -1, 3), 1) == 27
+    assert model.combine(search(28, -1, 3), search(26, -1, 1), 1) == 27
+
+    # Split by two, and the ends
+    assert model.combine(search(26, -1, 1), search(28, -1, 1), 1) == 28
+    assert model.combine(search(27, -1, 3), search(28, -3, 1), 1) == 28
+    assert model.combine(search(63, -5, 0), search(55, -1, 1), 1) == 59
+    assert model.combine(search(0, 0, 3), search(0, 0, 1), 1) == 0
+
+
+def test_six_bit_pair_of_equal_searches_keeps_the_search():
+    print("two equal searches give the code of one search, whatever its bracket")
+    for prefix, low_r, high_r in ((24, -1, 3), (24, -3, 1), (24, -1, 1), (0, 0, 1), (0, 0, 3), (63, -1, 0)):
+        one = search(prefix, low_r, high_r)
+        assert model.combine(one, one, 1) == one[0]
 
 
 def test_worst_keeps_the_sign_in_both_orders():

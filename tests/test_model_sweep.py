@@ -27,11 +27,12 @@ def test_known_case():
 
 
 def test_five_bit_case():
-    print("reading a five-bit case, and refusing an odd five-bit code")
+    print("reading five-bit cases: an odd code only as the mean of two searches")
     case = model_sweep.parse_case(case_line(fine=0, code=62, oor=1, chips=730))
     assert case["fine"] == 0 and case["code"] == 62 and case["oor"] == 1
+    assert model_sweep.parse_case(case_line(fine=0, code=25, chips=730))["code"] == 25
     with pytest.raises(model_sweep.SweepError):
-        model_sweep.parse_case(case_line(fine=0, code=25))
+        model_sweep.parse_case(case_line(fine=0, chop=0, code=25, chips=365))
 
 
 def test_cases_of_one_mode():
