@@ -30,13 +30,17 @@ build/rtl/cal_monitor.vvp: rtl/baton_ctrl.sv benches/cal_monitor.sv
 logic:
 	bash rtl/run_logic.sh
 
-# chip clock of both modes, chosen on the model bench's parameters at the typical
-# corner, for example make chip-clock MODEL_SIM="--samples 0 --schematic"
+# chip clock chosen for fine mode on the model bench's parameters at three corners,
+# for example make chip-clock MODEL_SIM="--samples 0 --schematic"
 MODEL_SIM ?= --samples 0
+MODEL_CORNERS := tt ss_cold ff_hot
+model_params = $(foreach corner,$(MODEL_CORNERS),$(1)/$(corner)/spec/model/$(corner)/model.params)
 chip-clock: rtl logic
-	signoff sim signoff/baton_tune.toml model --corner tt $(MODEL_SIM) --out build/chip_clock/params
-	$(PYTHON) scripts/chip_clock.py build/chip_clock/params/spec/model/tt/model.params \
-	  --include benches/chip_clock.inc
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/baton_tune.toml model --corner $$corner $(MODEL_SIM) \
+	    --out build/chip_clock/params/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/chip_clock.py $(call model_params,build/chip_clock/params) --include benches/chip_clock.inc
 
 # decision tables of the model at the project's chip clock for the controller testbench
 CASE_PARAMS := build/cases/params/spec/model/tt/model.params

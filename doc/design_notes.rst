@@ -552,3 +552,79 @@ The trim search of the static benches tried every code with an ``.ac`` run,
 64 of them with six bits. It now finds the last code above 2.11 MHz by
 successive approximation and takes the nearer of it and the next code, eight
 ``.ac`` runs.
+
+Chopped searches averaged upwards
+---------------------------------
+
+With ``chop`` high the controller averaged the two searches' codes with
+halves rounded up. An output offset splits the two searches, so the offset
+always pushed the code up. In the sweep of commit 3ffac37
+(``doc/model_sweep.csv`` as it was then, tt, inside +-15 % of R and C) the
+mean error of fine mode with chop high moved from +0.27 % with no offset to
+-0.37 % with +-10 mV, and with five bits from -0.48 to -1.25 %.
+
+The rules below were screened on the chip-clock model's equations in Python
+with the model bench's parameters at tt, ss_cold and ff_hot (a development
+script, not kept), each at the clock that suits it best. The figure is the
+worst error of fine mode with chop high over RC 0.72 to 1.32 at the three
+corners and at 0 and +-10 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule for a half
+     - Fine, chop high
+     - Five bits, chop high
+   * - Rounded up (as built before)
+     - 1.70 %
+     - 3.43 %
+   * - Rounded to the even code
+     - 1.66 %
+     -
+   * - Exact mean of the two even codes
+     -
+     - 2.22 %
+   * - Nearest to the mean of the interpolated crossings
+     - 1.52 %
+     -
+   * - One search, each estimate over the sequence and its complement
+     - 2.18 %
+     - 2.96 %
+
+The last rule estimates over 10 + 63 + 10 + 63 chips, 876 chips in fine mode
+and 730 with five bits as before. Without the 10 settling chips between the
+two periods it fails (8.45 %). At 10.5906 MHz and over RC 0.70 to 1.43 the
+mean error moves with +-10 mV by -0.27, -0.48 and -0.50 % at tt, ss_cold and
+ff_hot when halves round up, by -0.12, -0.28 and -0.32 % when they round to
+even, and by +0.09, -0.07 and -0.01 % with the interpolated crossings, because
+a search that ends on a tie returns the code above its crossing.
+
+The controller now takes the exact mean with five bits (an odd code can
+result) and, with six bits, the code nearest the mean of the two crossings
+p + L/(L + H), where p is a search's last kept code and L and H are the sizes
+of R(5) at p and at the code above. It is the upper half when
+L1 L2 >= H1 H2, two 6-bit products. The chip-clock model carries the same
+rule.
+
+Chip clock for fine mode
+------------------------
+
+The clock was chosen on the larger worst of both modes, at tt alone, with no
+offset and without the searches that end below the lowest estimated code.
+It centred the five-bit band, and fine mode kept about the five-bit worst.
+``make chip-clock`` now runs the model bench at tt, ss_cold and ff_hot and
+chooses the clock for fine mode with chop high, over RC 0.70 to 1.43 of the
+typical R and C at every corner, with offsets of 0 and +-10 mV, and with the
+five-bit worst held within 3 %.
+
+Judged on every RC product up to 1.43, no clock met the five-bit limit and
+the choice went to 10.632 MHz, where fine mode reached 2.61 %. Above about
+RC 1.39 the target of both modes lies below the lowest estimated code, and
+the search returns code 1 (-1.74 % at tt, -1.80 % at ss_cold) or, with five
+bits, code 2 (-3.2 to -3.3 %) whatever the clock, because code 0 is never
+estimated. Only those products are now left out, per mode, and every other
+result counts, ends and ``oor`` included. The clock is 10.5388 MHz, with a
+worst of 1.59 % in fine mode (ff_hot, RC 1.37, code 1) and 2.80 % with five
+bits (ss_cold, +-10 mV, RC 1.29, code 7) (chip-clock model, ``make
+chip-clock`` on the tree of the commit that writes the clock, parameters of
+the model bench with the extracted biquad2).

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import chip_clock as model  # noqa: E402
+import model_network  # noqa: E402
 import model_nominal  # noqa: E402
 
 CLOCK = 10.8e6
@@ -199,6 +200,19 @@ def test_six_bit_pair_of_equal_searches_keeps_the_search():
         assert model.combine(one, one, 1) == one[0]
 
 
+def test_pick_clock_holds_five_bits_in_both_orders():
+    print("the least fine worst among clocks that hold five bits within 3 %, then the middle of the flat part")
+    grid = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    table = [{"fine": fine, "five": five} for fine, five in
+             ((2.0, 2.5), (1.5, 2.9), (1.0, 3.2), (1.01, 2.8), (1.02, 2.7), (1.8, 2.0))]
+    assert model.pick_clock(grid, table) == 5.0
+    assert model.pick_clock(grid[::-1], table[::-1]) == 5.0
+    above = [dict(row, five=row["five"] + 1.0) for row in table]
+    assert model.pick_clock(grid, above) == 6.0
+    with pytest.raises(ValueError):
+        model.pick_clock(grid, [dict(row, fine=float("nan")) for row in table])
+
+
 def test_worst_keeps_the_sign_in_both_orders():
     print("the worst error is the largest magnitude, with its sign")
     assert model.worst([-3.0, 1.0]) == model.worst([1.0, -3.0]) == -3.0
@@ -241,15 +255,60 @@ def test_offset_pushes_the_two_searches_apart(ideal):
     assert searches[0] < searches[1]
 
 
-def test_out_of_range_and_bottom_are_not_judged(ideal):
-    print("results out of range or below the lowest estimated code are left out of the clock choice")
-    rc = np.array([0.5, 1.0, 1.8])
-    outcome = model.calibrate(ideal, rc, CLOCK, 1, 1)
-    errors, kept = model.judged_errors(model.Cutoffs(ideal), rc, outcome)
-    assert list(kept) == [False, True, False]
-    assert outcome["code"][0] == 63 and outcome["oor"][0]
-    assert outcome["code"][2] == 0 and outcome["bottom"][2]
-    assert errors.size == 1
+def test_corner_refers_rc_to_the_typical_values(ideal):
+    print("a corner with R 10 % and C 20 % high sweeps the typical RC products with its own values")
+    slow = model_network.scaled(ideal, 1.1, 1.2)
+    corner = model.Corner("ss_cold", slow, ideal)
+    assert corner.ratio == pytest.approx(1.32, rel=1e-9)
+    assert model.rc_ratio(ideal, slow) == pytest.approx(1 / 1.32, rel=1e-9)
+    typical = model.Cutoffs(ideal)
+    for rc, code in ((0.8, 45), (1.0, 26), (1.25, 8)):
+        assert corner.cutoffs.error(corner.scales([rc])[0], code) == pytest.approx(typical.error(rc, code), abs=0.05)
+    with pytest.raises(model_network.NetworkError):
+        model.rc_ratio({name: value for name, value in slow.items() if name != "b2_c1_26"}, ideal)
+
+
+def test_reachable_products_of_each_mode(ideal):
+    print("RC products beyond the lowest or highest estimated code are not judged, five bits stop a code earlier")
+    corner = model.Corner("tt", ideal, ideal)
+    cutoffs = corner.cutoffs
+    assert list(corner.reachable([0.5, 1.0, 2.0], 1)) == [False, True, False]
+
+    # Between the targets of codes 1 and 2 only the six-bit search can land
+    low, high = 1.0, 2.0
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if cutoffs.error(middle, 2) >= 0 else (low, middle)
+    between = low + 0.002
+    assert cutoffs.error(between, 1) >= 0 > cutoffs.error(between, 2)
+    assert corner.reachable([between], 1)[0] and not corner.reachable([between], 0)[0]
+
+
+def test_corner_errors_cover_every_offset(ideal):
+    print("each reachable RC product is calibrated at 0 and +-10 mV, ends included")
+    corner = model.Corner("tt", ideal, ideal)
+    rc = np.array([0.5, 0.9, 1.1])
+    errors, products, offsets, outcome = model.corner_errors(corner, rc, CLOCK, 1)
+    assert list(products) == [0.9, 1.1] * 3
+    assert list(offsets) == [0.0, 0.0, 0.01, 0.01, -0.01, -0.01]
+    assert errors.size == 6 and np.all(np.abs(errors) < 5)
+    single = model.calibrate(ideal, [1.1], CLOCK, 1, 1, -0.01)["code"][0]
+    assert outcome["code"][5] == single
+
+
+def test_corners_need_the_typical_one(tmp_path, nominal):
+    print("refusing corners without tt, or a corner given twice")
+    hot = tmp_path / "hot.params"
+    hot.write_text("# channel model parameters at corner ff_hot, 1.98 V, 85 C\n"
+                   + "".join(f"{name} {value:.9g}\n" for name, value in nominal.items()))
+    with pytest.raises(ValueError):
+        model.read_corners([hot])
+    typical = write_params(tmp_path / "tt.params", nominal)
+    with pytest.raises(ValueError):
+        model.read_corners([typical, typical])
+    corners = model.read_corners([hot, typical])
+    assert [corner.name for corner in corners] == ["ff_hot", "tt"]
+    assert corners[0].ratio == pytest.approx(1.0)
 
 
 # Inputs and outputs

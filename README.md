@@ -239,28 +239,41 @@ ties.
 
 `fine` and `chop` are sampled at the start of each calibration.
 
-| `fine` | `chop` | search | estimates | chips | time at 10.59 MHz |
+| `fine` | `chop` | search | estimates | chips | time at 10.54 MHz |
 |---|---|---|---|---|---|
-| 1 | 1 | six bits, code[5] to code[0], two searches averaged (default) | 12 | 876 | 82.7 us |
-| 1 | 0 | six bits, one search | 6 | 438 | 41.4 us |
-| 0 | 1 | five bits on code[5:1], code[0] held at 0, two searches averaged | 10 | 730 | 68.9 us |
-| 0 | 0 | five bits, one search (the specification's search) | 5 | 365 | 34.5 us |
+| 1 | 1 | six bits, code[5] to code[0], two searches averaged (default) | 12 | 876 | 83.1 us |
+| 1 | 0 | six bits, one search | 6 | 438 | 41.6 us |
+| 0 | 1 | five bits on code[5:1], code[0] held at 0, two searches averaged | 10 | 730 | 69.3 us |
+| 0 | 0 | five bits, one search (the specification's search) | 5 | 365 | 34.6 us |
 
 With `chop` high the controller runs the whole search twice, once on the
-sequence and once on its complement, and averages the two codes, halves
-rounding up (in steps of two with `fine` low). An output offset of the filter
-and the comparator moves the two searches in opposite directions, so the
-average keeps the cutoff near its zero-offset error (`doc/design_review.rst`,
-R1 and C1).
+sequence and once on its complement, and combines the two results. An output
+offset of the filter and the comparator moves the two searches in opposite
+directions, so their average keeps the cutoff near its zero-offset error
+(`doc/design_review.rst`, R1 and C1). The average carries no direction of its
+own. With `fine` low it is the exact mean of the two even codes, so an odd
+code can result. With `fine` high each search's crossing is interpolated
+between its last kept code p and the code above, as p + L/(L + H) from the
+sizes L and H of the two R(5) there, and the result is the code nearest the
+mean of the two crossings, the upper on a tie as in one search. When the two
+codes differ by an odd number of steps, the estimates decide which way the
+half goes: down when both searches ended on a tie (|R(5)| = 1 on both sides,
+the usual case), because each such search returns the code above its
+crossing.
 
-The chip clock is 10.5906 MHz (`benches/chip_clock.inc`, written by
-`make chip-clock`). `scripts/chip_clock.py` chooses it on the model of the
-channel with the model bench's parameters at tt, the extracted biquad2
-included, and the controller's own chip streams, to minimise the larger of
-the worst errors of the two modes (chop high, no offset) over an RC product
-from 0.70 to 1.43. At that clock the model's worst is 1.43 % in fine mode and
-1.48 % with five bits. Searches that end below the lowest estimated code rest
-on the assumed R(5) of code 0 and are left out of that choice.
+The chip clock is 10.5388 MHz (`benches/chip_clock.inc`, written by
+`make chip-clock`). `scripts/chip_clock.py` chooses it for fine mode on the
+model of the channel with the model bench's parameters at tt, ss_cold and
+ff_hot (the extracted biquad2 included) and the controller's own chip streams.
+Each corner sweeps the same RC products, 0.70 to 1.43 of the typical R and C,
+with its own amplifiers, comparator, stimulus, supply and temperature. The
+clock minimises the worst fine-mode error with chop high over those products
+and output offsets of 0 and +-10 mV, with every result judged, ends and `oor`
+included, and holds the five-bit worst within the specification's 3 %
+stretch. Only products whose target lies below the lowest or above the
+highest estimated code are left out, because there the result rests on the
+R(5) assumed at code 0 whatever the clock. At 10.5388 MHz the model's worst
+over the three corners is 1.59 % in fine mode and 2.80 % with five bits.
 
 | port | direction | meaning |
 |---|---|---|

@@ -79,7 +79,7 @@ Controller (`baton_ctrl`):
 | supply | 1.62 | 1.8 | 1.98 | V |
 | temperature | -20 | 27 | 85 | C |
 | bias current | | 20 | | uA |
-| chip clock | | 10.5906 | | MHz |
+| chip clock | | 10.5388 | | MHz |
 | input common mode | | VDD/2 | | |
 | source resistance, per side | | 100 | | Ohm |
 | load, per side, beside the comparator | | 2 | | pF |
@@ -98,21 +98,24 @@ five chips back times the comparator decision. R(5) < 0 means that the cutoff
 is high and the bit under test is kept. The result is the one of the two codes
 around the sign change with the smaller |R(5)|, ties to the upper code. With
 `chop` high the whole search runs a second time on the complemented sequence
-and the two codes are averaged, halves rounding up, which cancels the output
-offset of the filter and the comparator to first order.
+and the two results are averaged, which cancels the output offset of the
+filter and the comparator to first order. With `fine` low the average is the
+exact mean of the two even codes. With `fine` high it is the code nearest the
+mean of the two searches' crossings, each interpolated from the R(5) on both
+sides of its sign change, so a half step is decided by the estimates.
 
 | `fine` | `chop` | search | chips | time |
 |---|---|---|---|---|
-| 1 | 1 | six bits, two searches averaged (default) | 876 | 82.7 us |
-| 1 | 0 | six bits, one search | 438 | 41.4 us |
-| 0 | 1 | five bits on `code[5:1]`, two searches averaged | 730 | 68.9 us |
-| 0 | 0 | five bits, one search | 365 | 34.5 us |
+| 1 | 1 | six bits, two searches averaged (default) | 876 | 83.1 us |
+| 1 | 0 | six bits, one search | 438 | 41.6 us |
+| 0 | 1 | five bits on `code[5:1]`, two searches averaged | 730 | 69.3 us |
+| 0 | 0 | five bits, one search | 365 | 34.6 us |
 
 To calibrate:
 
 1. Power the channel, apply `ibias` and start `clk`.
 2. Release `rst_n` (or raise `start`) with `chop` and `fine` high.
-3. Wait for `done`, 876 chips or 82.7 us. Keep `clk` running until then.
+3. Wait for `done`, 876 chips or 83.1 us. Keep `clk` running until then.
 4. Read `oor`. When it is high the RC product lies at or beyond an end of the
    trim range and the cutoff may miss its limit.
 
