@@ -83,12 +83,16 @@ cap-corners:
 noise-attempts:
 	bash scripts/noise_attempts.sh
 
-# channel model calibrated in both modes over R and C at the typical corner's parameters, outside CI
+# channel model calibrated in both modes over R and C around their typical values, with
+# the model bench's parameters of each corner, outside CI
 SWEEP_JOBS ?= 3
-SWEEP_RUN = make sweep, model bench parameters of signoff sim ... model --corner tt $(MODEL_SIM)
+SWEEP_RUN = make sweep, model bench parameters of signoff sim ... model --corner C $(MODEL_SIM), C in $(MODEL_CORNERS)
 sweep: rtl
-	signoff sim signoff/baton_tune.toml model --corner tt $(MODEL_SIM) --out build/sweep/params
-	$(PYTHON) model/model_sweep.py build/sweep/params/spec/model/tt/model.params --jobs $(SWEEP_JOBS) \
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/baton_tune.toml model --corner $$corner $(MODEL_SIM) \
+	    --out build/sweep/params/$$corner || exit 1; \
+	done
+	$(PYTHON) model/model_sweep.py $(call model_params,build/sweep/params) --jobs $(SWEEP_JOBS) \
 	  --run "$(SWEEP_RUN)"
 	$(PYTHON) model/plot_sweep.py --label "$(SWEEP_RUN)"
 
