@@ -91,7 +91,7 @@ noise-attempts:
 # the model bench's parameters of each corner, outside CI
 SWEEP_JOBS ?= 3
 SWEEP_RUN = make sweep, model bench parameters of signoff sim ... model --corner C $(MODEL_SIM), C in $(MODEL_CORNERS)
-sweep: rtl
+sweep: rtl extract
 	for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/baton_tune.toml model --corner $$corner $(MODEL_SIM) \
 	    --out build/sweep/params/$$corner || exit 1; \
