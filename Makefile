@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists check-netlists rtl logic chip-clock cases cal bench crossings cap-corners noise-attempts plots sweep flow test pytest signoff clean
+.PHONY: all netlists check-netlists rtl logic chip-clock cases cal bench crossings refcal cap-corners noise-attempts plots sweep flow test pytest signoff clean
 
 all: netlists rtl
 
@@ -70,6 +70,27 @@ crossings: rtl
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	    -j $(JOBS) --out build/crossings/$$corner | tee build/crossings/$$corner.log; \
 	done
+
+# calibrations at tight solver settings against CI's, outside CI, at ss_cold, at the hot
+# crossing and in mismatch samples 1 to REFCAL_SAMPLE at tt (signoff draws them from 1),
+# for example make refcal REFCAL_SAMPLE=3 JOBS=3
+REFCAL_SAMPLE ?= 3
+REFCAL_AT_tight := --at xtrtol=1 --at bypass=0 --at tmax=5n
+REFCAL_AT_ci :=
+REFCAL_AT_samples = --corner tt --samples $(if $(filter 1,$(REFCAL_SAMPLE)),2,$(REFCAL_SAMPLE))
+REFCAL_AT_ss_cold := --corner ss_cold --samples 0
+REFCAL_AT_hot := --corner ss_cold --at temp=85 --samples 0
+refcal: rtl
+	mkdir -p build/refcal
+	@status=0; \
+	$(foreach settings,tight ci,$(foreach point,samples ss_cold hot, \
+	  echo "refcal $(settings) $(point)"; \
+	  /usr/bin/time -f "$(settings) $(point): %e s elapsed, %U s user, %S s system" \
+	    signoff sim benches/refcal.toml cal $(REFCAL_AT_$(point)) $(REFCAL_AT_$(settings)) -j $(JOBS) \
+	    --out build/refcal/$(settings)/$(point) > build/refcal/$(settings)-$(point).log 2>&1 || status=1; \
+	  tail -n 4 build/refcal/$(settings)-$(point).log;)) \
+	$(PYTHON) scripts/refcal_compare.py build/refcal/tight build/refcal/ci || status=$$?; \
+	exit $$status
 
 # ac bench with only the MIM capacitors at their corners
 cap-corners:

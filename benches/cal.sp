@@ -5,14 +5,26 @@ whole calibration and signal-mode cutoff
 .include $ROOT/benches/chip_clock.inc
 .include $ROOT/benches/multitone.inc
 .param ibias_bench=20u
-.param release=3u
 .param fine=1
 .param chop=1
 
+* start-up wait from the supplies reaching their value to the release of rst_n
+.param ramp=1u
+.param startup_wait=2u
+.param release={ramp+startup_wait}
+
+* solver settings, loosened from ngspice's for run time (the reference
+* calibration of make refcal runs xtrtol=1 bypass=0 tmax=5n)
+.param xtrtol=3
+.param bypass=1
+.param tmax=10n
+.csparam xtrtol={xtrtol}
+.csparam bypass={bypass}
+
 * supplies ramp from zero, the channel alone on vdda
-vdda vdda 0 pwl(0 0 1u {vdd})
-vddd vddd 0 pwl(0 0 1u {vdd})
-ibias ibias 0 pwl(0 0 1u {ibias_bench})
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vddd vddd 0 pwl(0 0 {ramp} {vdd})
+ibias ibias 0 pwl(0 0 {ramp} {ibias_bench})
 
 * multi-tone signal, 100 Ohm per side around mid-supply
 ecm cm 0 vdda 0 0.5
@@ -25,7 +37,7 @@ rsrcn srcn inn 100
 * The clock starts once the supplies are up. Edges during the ramp made the
 * simulator back up across controller events, which the Icarus shim reports
 * as an error.
-vclock clock0 0 pulse(0 {vdd} 1.5u 0.1n 0.1n {tchip/2-0.1n} {tchip})
+vclock clock0 0 pulse(0 {vdd} {ramp+0.5u} 0.1n 0.1n {tchip/2-0.1n} {tchip})
 xclockbuf clock0 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 vreset reset0 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 xresetbuf reset0 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_1
@@ -63,7 +75,7 @@ cloadn outn 0 2p
 .save v(inp) v(inn) v(outp) v(outn) v(busy) v(d) i(vdda) v(xdut.clkb) v(xdut.xstim.levp) v(xdut.xstim.levn) v(xdut.xbiquad1.xota.tail) v(xdut.xbiquad2.xota_tail)
 * A 10 ns step limit in place of 5 ns saves a tenth of the run and moved f-3dB
 * by 0.04 % at tt with the same decisions.
-.tran 0.5n {release+(15+73*(5+fine)*(1+chop))*tchip+13u} 0 10n
+.tran 0.5n {release+(15+73*(5+fine)*(1+chop))*tchip+13u} 0 {tmax}
 
 .control
 set num_threads=1
@@ -71,8 +83,8 @@ set num_threads=1
 * comparator decision equal to the sign of its input at the strobe (the row
 * cal_decisions), where 7 did not, and runs 14 % faster than 2. Bypass skips
 * devices whose terminals have not moved.
-set xtrtol=3
-option bypass=1
+set xtrtol=$&xtrtol
+option bypass=$&bypass
 run
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)

@@ -20,6 +20,12 @@ SETTLE_S = 2e-6
 SAMPLE_S = 1e-9
 COLUMNS = ("time", "vin", "vout", "busy", "idd", "clkb", "level", "tail1", "tail2", "d")
 FIRST_ESTIMATE_CHIPS = 73
+
+# Strobes under the margin are not judged. The model bench's comparator ramp found no
+# decision against the sign at tt, ss_cold or ff_hot, so its resolution, offset and memory
+# included, is within the ramp's 0.25 mV step there (row cmp_resolution holds it under
+# this margin). In a mismatch sample the comparator's own offset adds to it, and that
+# row does not measure it.
 DECISION_MARGIN_V = 3e-3
 TONE = re.compile(r"^vtone\S*\s+\S+\s+\S+\s+.*sin\(\s*0\s+(\S+)\s+(\S+)", re.IGNORECASE)
 SUFFIX = {"k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9}

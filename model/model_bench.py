@@ -97,6 +97,7 @@ def main():
         print(f"f3db_transistor_mhz_code{at_code} = {transistor[at_code] / 1e6:.5f}")
     for name in REPORTED:
         print(f"{name} = {values[name]:g}")
+    print(f"cmp_resolution_mv = {measured['cmp_resolution_mv']:.4f}")
     print(f"info: the largest difference is at code {code}")
     print(f"f0_err_pct = {error:.4f}")
     return 0

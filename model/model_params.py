@@ -283,6 +283,20 @@ def threshold(inputs, decisions):
     return 0.5 * (ordered[zeros - 1] + ordered[zeros])
 
 
+def resolution(inputs, decisions):
+    """Input below which the comparator may still decide against its sign, offset and memory included.
+
+    inputs holds both ways of the ramp in the order strobed. The largest input decided the
+    wrong way is read up one ramp step, because the edge may lie anywhere up to the next strobe."""
+    inputs, decisions = np.asarray(inputs, dtype=float), np.asarray(decisions)
+    half = len(inputs) // 2
+    steps = np.abs(np.concatenate([np.diff(inputs[:half]), np.diff(inputs[half:])]))
+    if len(inputs) < 4 or len(decisions) != len(inputs) or not np.all(steps > 0):
+        raise ParamsError("the comparator ramp does not move at every strobe")
+    wrong = (decisions == 1) != (inputs > 0)
+    return float(np.max(np.abs(inputs[wrong]), initial=0.0) + np.max(steps))
+
+
 # ---- Simulation -------------------------------------------------------------
 
 def simulate(folder, name, text):
@@ -379,6 +393,7 @@ def extract(folder, header, netlist):
     for cell in (1, 2):
         figures.update(measure_amplifier(cell, folder, values))
     values["cmp_offset"] = measure_offset(logs["model_cmp"], values["vdd"])
+    figures["cmp_resolution_mv"] = 1e3 * measure_resolution(logs["model_cmp"], values["vdd"])
 
     # Compare the model equations with the transistors
     for code in LOOP_CODES:
@@ -464,6 +479,15 @@ def measure_offset(log, supply):
         if switches(leg) > 1:
             info(f"cmp decisions on the {name} ramp change {switches(leg)} times, not once")
     return threshold(inputs, decisions)
+
+
+def measure_resolution(log, supply):
+    """Comparator resolution from both ways of the ramp."""
+    inputs, decisions = read_decisions(log, supply)
+    wrong = np.count_nonzero((decisions == 1) != (inputs > 0))
+    value = resolution(inputs, decisions)
+    info(f"cmp resolution {1e3 * value:.3f} mV, {wrong} of {len(inputs)} decisions against the input's sign")
+    return value
 
 
 def write_params(path, values):

@@ -332,6 +332,64 @@ def test_threshold_outside_the_ramp_fails():
         params.threshold(inputs, decisions)
 
 
+def legs(rising_edge, falling_edge, count=64, span=8e-3):
+    """Ramp up and down with an edge of its own on each way, as a comparator with memory decides."""
+    inputs, _, step = ramp(0.0, count, span)
+    decisions = np.concatenate([inputs[:count] > rising_edge, inputs[count:] > falling_edge]).astype(int)
+    return inputs, decisions, step
+
+
+def test_resolution_known_edges():
+    print("edges at +0.6 mV up and -0.4 mV down read as 0.6 mV, within a step above")
+    inputs, decisions, step = legs(0.6e-3, -0.4e-3)
+    assert 0.6e-3 <= params.resolution(inputs, decisions) <= 0.6e-3 + step
+    print("twice the memory reads twice")
+    inputs, decisions, step = legs(1.2e-3, -0.8e-3)
+    assert 1.2e-3 <= params.resolution(inputs, decisions) <= 1.2e-3 + step
+    print("the wider edge on the way down")
+    inputs, decisions, step = legs(0.2e-3, -1.3e-3)
+    assert 1.3e-3 <= params.resolution(inputs, decisions) <= 1.3e-3 + step
+
+
+def test_resolution_of_an_offset_without_memory():
+    print("an offset of -0.9 mV on both ways")
+    inputs, decisions, step = ramp(-0.9e-3)
+    assert 0.9e-3 <= params.resolution(inputs, decisions) <= 0.9e-3 + step
+    print("edges straddling zero read as one step")
+    inputs, decisions, step = legs(0.01e-3, -0.01e-3)
+    assert params.resolution(inputs, decisions) == pytest.approx(step)
+
+
+def test_resolution_in_both_ramp_orders():
+    print("the same edges with the ramp going down first")
+    inputs, decisions, _ = legs(0.6e-3, -0.4e-3)
+    swapped = np.concatenate([inputs[64:], inputs[:64]]), np.concatenate([decisions[64:], decisions[:64]])
+    assert params.resolution(*swapped) == pytest.approx(params.resolution(inputs, decisions))
+
+
+def test_resolution_of_an_inverted_comparator_is_the_whole_ramp():
+    print("decisions against the sign everywhere")
+    inputs, decisions, step = ramp(0.0)
+    assert params.resolution(inputs, 1 - decisions) >= 8e-3 - step
+
+
+def test_resolution_needs_a_moving_ramp():
+    inputs, decisions, _ = ramp(0.0)
+    for bad in (np.zeros_like(inputs), inputs[:3]):
+        with pytest.raises(params.ParamsError):
+            params.resolution(bad, decisions[:len(bad)])
+    with pytest.raises(params.ParamsError):
+        params.resolution(inputs, decisions[:-2])
+
+
+def test_resolution_from_a_garbled_log_fails():
+    log = "decision 1 -1e-3 0\ndecision 2 -0.5e-3 0\ndecision 3 0.5e-3 x\ndecision 4 1e-3 1.8\n"
+    with pytest.raises(params.ParamsError):
+        params.measure_resolution(log, 1.8)
+    with pytest.raises(params.ParamsError):
+        params.measure_resolution((CASES / "cmp_unsettled.log").read_text(), 1.8)
+
+
 def test_switch_count_finds_chatter():
     assert params.switches([0, 0, 1, 1]) == 1
     assert params.switches([1, 1, 0, 1, 0, 0]) == 3
