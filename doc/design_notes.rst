@@ -628,3 +628,28 @@ worst of 1.59 % in fine mode (ff_hot, RC 1.37, code 1) and 2.80 % with five
 bits (ss_cold, +-10 mV, RC 1.29, code 7) (chip-clock model, ``make
 chip-clock`` on the tree of the commit that writes the clock, parameters of
 the model bench with the extracted biquad2).
+
+Fine mode at three corners
+--------------------------
+
+``make sweep`` now runs the model bench at tt, ss_cold and ff_hot and
+sweeps each corner's model over R and C around the typical values (table
+``doc/model_sweep.csv``, commit f1003c7, chip clock 10.5388 MHz). Inside
++-15 % of R and C, fine mode with chop high ends within -0.78 / -1.19 % at
+tt (no offset / +-10 mV), -1.25 / -1.25 % at ss_cold and +1.18 / -0.90 % at
+ff_hot, where the model of commit 3ffac37, spread the same way at each
+corner's parameters, gave 1.33 / 1.10, 0.77 / 1.36 and 1.59 / 1.30 %. The
+band of each corner is about 2 % wide at zero offset, twice the code step at
+mid codes, and the bands of ss_cold and ff_hot sit 0.3 % below and 0.4 %
+above that of tt.
+
+The width comes from a drift of the result with the code. Over RC 0.72 to
+1.32 at tt, the calibrated code minus the code of zero error falls from
+about +1.2 at codes 50 to 57 to about -0.5 at codes 3 to 9, where a perfect
+search would stay within one code. In the chip-clock model with the tt
+parameters the drift is 2.1 codes over 50 codes as measured, 1.9 with every
+code's amplifier poles set to those of code 26, 1.1 with ideal amplifiers,
+and 1.2 with ideal amplifiers and neither the parasitic Cs nor the bench and
+mux resistance (development script, not kept). The rest follows the arrays'
+own code dependence in the extracted core, which moves the shape of the
+response and so the R(5) crossing against f-3dB.

@@ -105,14 +105,13 @@ output (362 to 875 decisions a run).
 The plots are from the cal runs of the CI run, drawn by `make plots`.
 
 The model sweep over R and C (`make sweep`, `doc/model_sweep.csv`, model
-parameters at tt, commit 35db6ae) ends within 1 % in 137 of the 147 fine-mode
-calibrations with chop high inside +-15 % of R and C and offsets of 0 and
-+-10 mV, and within +1.33 % in all of them, against -3.14 % for the five-bit
-search at the same chip clock. The aim of 1 % on the model is missed. It was
-tried three ways (`doc/design_notes.rst`): the plain six-bit search first gave
-+1.51 %, X on the C1 bottom plates brought it to +1.33 %, and three finer
-estimates screened on the model did not narrow it. The datasheet compares the
-sweep with the reference paper.
+parameters at tt, ss_cold and ff_hot, commit f1003c7) ends within 1 % in 146,
+130 and 145 of the 147 fine-mode calibrations with chop high at each corner
+inside +-15 % of R and C and offsets of 0 and +-10 mV. The worst is -1.19 %
+at tt, -1.25 % at ss_cold and +1.18 % at ff_hot, against -2.11, -2.23 and
+-1.77 % for the five-bit search with chop high at the same chip clock. The
+aim of 1 % on the model is missed. The datasheet compares the sweep with the
+reference paper, and `doc/design_notes.rst` records the attempts.
 
 The shape bench simulates the extracted biquad2 beside its schematic with
 whole fixed parts, on one source (tt, CI run):
@@ -214,9 +213,9 @@ recorded here and in the datasheet:
 |---|---|
 | `make crossings` | every bench at the crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make cap-corners` | the ac bench with only the MIM capacitors at their corners |
-| `make chip-clock` | the model bench at tt, then the chip clock of both modes (`benches/chip_clock.inc`) |
+| `make chip-clock` | the model bench at tt, ss_cold and ff_hot, then the chip clock chosen for fine mode (`benches/chip_clock.inc`) |
 | `make cases` | the model's decision tables for the controller testbench (`tests/cases/ctrl_model_*.txt`) |
-| `make sweep` | the model calibrated in both modes over R and C (`doc/model_sweep.csv`, `doc/model_sweep.png`) |
+| `make sweep` | the model calibrated in both modes over R and C at three corners' parameters (`doc/model_sweep.csv`, `doc/model_sweep.png`) |
 | `make noise-attempts` | the noise bench on the patches of `doc/noise` (the noise row's attempts and floor) |
 | `make flow` | the controller through the OpenROAD flow |
 
