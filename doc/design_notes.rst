@@ -653,3 +653,50 @@ and 1.2 with ideal amplifiers and neither the parasitic Cs nor the bench and
 mux resistance (development script, not kept). The rest follows the arrays'
 own code dependence in the extracted core, which moves the shape of the
 response and so the R(5) crossing against f-3dB.
+
+Three finer fine-mode estimates, 1 % still missed
+-------------------------------------------------
+
+Three changes were screened on the chip-clock model's equations in Python at
+the model bench's parameters of tt, ss_cold and ff_hot (the parameters of
+``make sweep`` above, a development script, not kept), each at the clock
+that the objective of ``make chip-clock`` chooses for it on a grid of 0.2 %
+steps. The figures are the worst errors of fine mode with chop high over the
+RC products of the +-15 % grid of R and C, at 0 / +-10 mV. The same screen
+gives the built rule at 10.5599 MHz as -0.78 / -0.78 % at tt, -0.94 /
+-1.11 % at ss_cold and +1.18 / +1.02 % at ff_hot, 876 chips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Chips
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First estimate of each search after 40 settling chips in place of 10
+     - 936
+     - -0.78 / -0.78 %
+     - -0.94 / -1.11 %
+     - +1.18 / +1.02 %
+   * - R(5) weighted with its neighbours, 2 R(5) + R(4) + R(6), at 9.1871 MHz
+     - 876
+     - -0.78 / +0.81 %
+     - -0.94 / +0.85 %
+     - -0.91 / +0.75 %
+   * - Second search on the complement of the reversed sequence
+     - 876
+     - +1.57 / -1.60 %
+     - +1.10 / -1.90 %
+     - +1.78 / -0.91 %
+
+A longer first settle changes nothing, so the first estimate was settled. The
+weighted estimate has more decisions near its sign change, which the
+interpolated crossings of the chopped average can use, and it holds 1 % at
+every corner and offset. Its sign change lies 13 % lower in chip clock than
+that of R(5), and one clock serves both modes, so the five-bit search, which
+keeps the specification's R(5), would end 14.6 to 15.1 % off at 9.1871 MHz.
+It needs its own chip clock for fine mode, and it is not built. The reversed
+sequence gives the two searches different sign changes, but no longer
+cancels the offset. The controller keeps the plain six-bit search, and the
+best figure on the model is the sweep above, 1.25 % at worst.
