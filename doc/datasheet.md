@@ -290,12 +290,14 @@ bandwidth and the extracted core.
 `baton_ctrl` runs from the chip clock. Through the kit's stock OpenROAD flow
 on sky130hd (`make flow`, 80 ns clock, 5 % derate, slow corner
 ss_n40C_1v60, fast corner ff_n40C_1v95) it routes with no violation and keeps
-14.42 ns of setup and 0.324 ns of hold slack at the slow corner, and 29.63 ns
-and 0.118 ns at the fast corner (CI run). The flow extracts one nominal RC
-for both corners. Its self-checking testbench runs every combination of
-`fine` and `chop` with scripted decisions (chip counts, the stimulus at every
-chip, each estimate's R(5), the bracket, tie and code-0 rules, both ends of
-the range, mode changes, restarts and a reset with the clock stopped),
+11.03 ns of setup and 0.535 ns of hold slack at the slow corner, and 29.63 ns
+and 0.146 ns at the fast corner (`signoff sim signoff/baton_tune.toml flow`
+with the RTL of commit 55a8b33, which added the interpolated average). The flow extracts
+one nominal RC for both corners. Its self-checking testbench runs every
+combination of `fine` and `chop` with scripted decisions (chip counts, the
+stimulus at every chip, each estimate's R(5), the bracket, tie and code-0
+rules, the average of two searches split by one and by two steps, both ends
+of the range, mode changes, restarts and a reset with the clock stopped),
 replays four decision tables from the model, and calibrates the model at RC
 products from 0.62 to 1.55 in all four modes against the model's own code.
 
