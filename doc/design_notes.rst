@@ -691,3 +691,75 @@ worst of 1.59 % in fine mode (ff_hot, RC 1.37, code 1) and 2.80 % with five
 bits (ss_cold, +-10 mV, RC 1.29, code 7) (chip-clock model, ``make
 chip-clock`` on the tree of the commit that writes the clock, parameters of
 the model bench with the extracted biquad2).
+
+Fine mode at three corners
+--------------------------
+
+``make sweep`` now runs the model bench at tt, ss_cold and ff_hot and
+sweeps each corner's model over R and C around the typical values (table
+``doc/model_sweep.csv``, commit f1003c7, chip clock 10.5388 MHz). Inside
++-15 % of R and C, fine mode with chop high ends within -0.78 / -1.19 % at
+tt (no offset / +-10 mV), -1.25 / -1.25 % at ss_cold and +1.18 / -0.90 % at
+ff_hot, where the model of commit 3ffac37, spread the same way at each
+corner's parameters, gave 1.33 / 1.10, 0.77 / 1.36 and 1.59 / 1.30 %. The
+band of each corner is about 2 % wide at zero offset, twice the code step at
+mid codes, and the bands of ss_cold and ff_hot sit 0.3 % below and 0.4 %
+above that of tt.
+
+The width comes from a drift of the result with the code. Over RC 0.72 to
+1.32 at tt, the calibrated code minus the code of zero error falls from
+about +1.2 at codes 50 to 57 to about -0.5 at codes 3 to 9, where a perfect
+search would stay within one code. In the chip-clock model with the tt
+parameters the drift is 2.1 codes over 50 codes as measured, 1.9 with every
+code's amplifier poles set to those of code 26, 1.1 with ideal amplifiers,
+and 1.2 with ideal amplifiers and neither the parasitic Cs nor the bench and
+mux resistance (development script, not kept). The rest follows the arrays'
+own code dependence in the extracted core, which moves the shape of the
+response and so the R(5) crossing against f-3dB.
+
+Three finer fine-mode estimates, 1 % still missed
+-------------------------------------------------
+
+Three changes were screened on the chip-clock model's equations in Python at
+the model bench's parameters of tt, ss_cold and ff_hot (the parameters of
+``make sweep`` above, a development script, not kept), each at the clock
+that the objective of ``make chip-clock`` chooses for it on a grid of 0.2 %
+steps. The figures are the worst errors of fine mode with chop high over the
+RC products of the +-15 % grid of R and C, at 0 / +-10 mV. The same screen
+gives the built rule at 10.5599 MHz as -0.78 / -0.78 % at tt, -0.94 /
+-1.11 % at ss_cold and +1.18 / +1.02 % at ff_hot, 876 chips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Chips
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First estimate of each search after 40 settling chips in place of 10
+     - 936
+     - -0.78 / -0.78 %
+     - -0.94 / -1.11 %
+     - +1.18 / +1.02 %
+   * - R(5) weighted with its neighbours, 2 R(5) + R(4) + R(6), at 9.1871 MHz
+     - 876
+     - -0.78 / +0.81 %
+     - -0.94 / +0.85 %
+     - -0.91 / +0.75 %
+   * - Second search on the complement of the reversed sequence
+     - 876
+     - +1.57 / -1.60 %
+     - +1.10 / -1.90 %
+     - +1.78 / -0.91 %
+
+A longer first settle changes nothing, so the first estimate was settled. The
+weighted estimate has more decisions near its sign change, which the
+interpolated crossings of the chopped average can use, and it holds 1 % at
+every corner and offset. Its sign change lies 13 % lower in chip clock than
+that of R(5), and one clock serves both modes, so the five-bit search, which
+keeps the specification's R(5), would end 14.6 to 15.1 % off at 9.1871 MHz.
+It needs its own chip clock for fine mode, and it is not built. The reversed
+sequence gives the two searches different sign changes, but no longer
+cancels the offset. The controller keeps the plain six-bit search, and the
+best figure on the model is the sweep above, 1.25 % at worst.
