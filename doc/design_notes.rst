@@ -573,10 +573,13 @@ other names in its extraction, so its amplifier still takes gmin or source
 stepping at tt, which gives the same analog operating point. In the CI run of
 commit 9dc026d the first operating point of the thd bench in mismatch sample 3
 at tt still fell back to a transient operating point; that point only supplies
-the code levels and the latch check (split 1.80 V), and every analysis after
-it solves its own operating point. The rows
-``hold_latch_noise`` and ``hold_latch_thd`` require |d - d_b| of 1.5 V or
-more in the operating point at every corner. A nodeset on a node that only
+the code levels, and every analysis after it solves its own operating
+point. The rows ``hold_latch_noise`` and ``hold_latch_thd``, which read the
+latch's split in that operating point, were dropped, because the nodeset and
+the pull-down set the latch they read, so they could not fail. The pull-down
+stays as a bench aid. The comparator's start-up is judged instead by the cal
+bench, whose decision check starts at the second strobe after the
+calibration starts. A nodeset on a node that only
 the extraction has stopped the model bench on the schematic (".nodeset
 syntax error"), so the fixture names only nodes that both netlists share.
 
@@ -691,6 +694,13 @@ worst of 1.59 % in fine mode (ff_hot, RC 1.37, code 1) and 2.80 % with five
 bits (ss_cold, +-10 mV, RC 1.29, code 7) (chip-clock model, ``make
 chip-clock`` on the tree of the commit that writes the clock, parameters of
 the model bench with the extracted biquad2).
+
+The plate tracks over X then changed the extracted core and its wiring in the
+fixed part of carray_14p79, so the clock was chosen again on that core:
+10.5571 MHz, with a worst of 1.61 % in fine mode (ff_hot, RC 1.31, code 4)
+and 2.96 % with five bits (ss_cold, +-10 mV, RC 1.29, code 7) (``make
+chip-clock`` on commit 756db9f). The decision tables were written again at
+that clock (``make cases``).
 
 Fine mode at three corners
 --------------------------

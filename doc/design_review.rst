@@ -29,10 +29,10 @@ plainly where that test does not exist yet.
        The cal bench prints each run's output offset. cal_mismatch runs four
        samples.
    * - R2
-     - Ties decide the code, and the rule "least |R| of all visited codes"
+     - Ties decide the code, and the rule "least ``|R|`` of all visited codes"
        picks a code 11 % off with a 10 mV offset.
      - Blocks cal_stretch
-     - Choose between the two bracketing codes only, smaller |R|, ties to the
+     - Choose between the two bracketing codes only, smaller ``|R|``, ties to the
        upper code. Clock and tie rule set together from the model.
      - Controller testbench with scripted decisions for even and odd codes
        and the offset case. The model prints the chosen code beside the
@@ -295,3 +295,114 @@ IP was run for it.
        extracted core). Before X moved to the C1 bottom plates the same run
        ended at code 2, +1.89 % (signoff sim of 2026-12-22).
 
+
+Fourth round: the fine-mode landing
+-----------------------------------
+
+A fifth set (R22 to R30) came from a reading of the landed project
+(netlists, benches, sign-off rows, layout script, controller, testbenches,
+model, chip-clock script, sweep table and documents), with the sweep
+figures recounted from the table and the controller testbench run once. No
+circuit was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R22
+     - The two chopped searches were averaged with halves rounded up, so
+       every output offset pushed the code up: with +-10 mV the mean error
+       moved from +0.27 to -0.37 % (fine) and from -0.48 to -1.25 % (five
+       bits), and 18 mismatch samples at tt outside CI's draw all ended at
+       code 25 where the run without mismatch ends at 24.
+     - Costs 0.5 to 1.7 % of margin with offset
+     - Five bits take the exact mean of the two even codes. Six bits take
+       the code nearest the mean of the two searches' crossings, each
+       interpolated from its bracketing R(5) (upper half when
+       L1 L2 >= H1 H2). One search of estimates over the sequence and its
+       complement was screened and is worse (``doc/design_notes.rst``,
+       chopped searches averaged upwards).
+     - Controller testbench cases with searches split by one and by two
+       steps in both modes and both orders. @@SWEEP22@@
+   * - R23
+     - A clock chosen on the worst of both modes leaves fine mode with about
+       the five-bit worst, and the datasheet compared the modes at
+       different offsets.
+     - Blocks the 1 % aim
+     - The clock is chosen for fine mode with the five-bit worst held within
+       3 %, and the modes are compared at the same offset.
+     - @@CLOCK23@@
+   * - R24
+     - The clock was chosen and the sweep run on the tt parameters alone, at
+       zero offset, leaving out results next to the ends.
+     - The 1 % aim judged where it was tuned
+     - The clock's objective takes offsets 0 and +-10 mV and the model
+       bench's parameters of tt, ss_cold and ff_hot with R and C spread
+       around their typical values. Only RC products whose target lies
+       beyond the lowest or highest estimated code are left out, since no
+       clock moves those results; ends and ``oor`` count.
+     - @@SWEEP24@@
+   * - R25
+     - The cal bench runs at xtrtol 3, with bypass and a 10 ns step, and a
+       speed setting could flip a decision that moves the code a step.
+     - Could decide a 1 % row unseen
+     - Solver settings are bench parameters of the one cal deck. ``make
+       refcal`` runs the calibration at xtrtol 1, no bypass and a 5 ns step
+       beside CI's settings and compares every estimate. The decision
+       margin of 3 mV is held above the comparator's measured resolution by
+       the row ``cmp_resolution``.
+     - @@REFCAL25@@
+   * - R26
+     - core_f0_shift judged only code 26 at tt, where the wiring in the fixed
+       parts was fitted, so it could not fail; codes 0 and 63 read -0.24 and
+       +0.41 %.
+     - A row that cannot fail
+     - The row takes the worst of codes 0, 26 and 63. The plate tracks of C1
+       bits 4 and 5 now run over metal1 strips tied to X, so that their
+       capacitance stays at X whatever the code.
+     - Shape bench at tt: +0.27, -0.01 and +0.06 % at codes 0, 26 and 63
+       (``signoff sim ... shape``, commit 62e9e6d, extracted core), on the
+       second of three allowed layout attempts (``doc/design_notes.rst``,
+       plate tracks over X). @@SHAPE26@@
+   * - R27
+     - hold_latch_noise and hold_latch_thd read a latch that the bench's
+       nodeset and pull-down set, so they could not fail.
+     - Rows that cannot fail
+     - The rows are removed. The pull-down stays as a bench aid with its
+       reason in ``benches/fixture_static.inc``.
+     - The comparator's first decisions after power-up are judged by the
+       cal bench's decision check (rows ``cal_decisions`` and
+       ``cal_decisions_mismatch``) and by the first estimate's sign in
+       ``make refcal``.
+   * - R28
+     - The datasheet stated no wait from supply to the release of rst_n,
+       and the first estimate decides the MSB for good.
+     - A user's start-up can end a bit off
+     - The datasheet states 2 us from the supplies and bias reaching their
+       values to the release of rst_n, with the clock running. The cal bench
+       releases rst_n after exactly that wait (``startup_wait``) at every
+       corner.
+     - Every cal run of the CI run. @@START28@@
+   * - R29
+     - The controller is not ready for Q tuning: one code bus, no
+       saturation of code +- q, one lag tap, and counters too narrow for
+       estimates over several periods.
+     - Blocks Q tuning
+     - Belongs to the Q-tuning work, which parameterises lag, length and
+       widths and splits the C1 and C2 codes.
+     - Not built yet. Q tuning stands in ``signoff/pending`` as later work.
+   * - R30
+     - Documents quoted figures that no run supports (the sweep's misses at
+       RC 0.68, -2.38 % for fine with chop low, 15 mV figures from an option
+       that no longer exists, and a headline of 1 % everywhere beside a
+       crossing at -1.20 % and 1.33 % on the grid).
+     - Figures no run supports
+     - Each figure is quoted from the table or run it names, and the
+       headline gives each figure as measured.
+     - README and datasheet read against ``doc/model_sweep.csv`` and the CI
+       run of @@CICOMMIT@@ before landing.

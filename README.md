@@ -188,8 +188,10 @@ project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 plots (`make plots`, `make sweep`) also need matplotlib, which CI does not
 install.
 
-To calibrate the channel at the typical corner and print the code and the
-cutoff:
+To calibrate the channel once in the default mode at the typical corner and
+print the code, `oor` and the cutoff error (it draws and extracts biquad2 and
+builds the controller first, then simulates one calibration on transistors,
+about 31 CPU minutes on the machine of 2026-12-23):
 
     make cal
 
@@ -215,6 +217,7 @@ recorded here and in the datasheet:
 | target | what it runs |
 |---|---|
 | `make crossings` | every bench at the crossings of the specification's ranges (`benches/crossings.toml`) |
+| `make refcal` | the calibration at tight solver settings beside CI's settings, compared estimate by estimate (`benches/refcal.toml`) |
 | `make cap-corners` | the ac bench with only the MIM capacitors at their corners |
 | `make chip-clock` | the model bench at tt, ss_cold and ff_hot, then the chip clock chosen for fine mode (`benches/chip_clock.inc`) |
 | `make cases` | the model's decision tables for the controller testbench (`tests/cases/ctrl_model_*.txt`) |
@@ -239,13 +242,18 @@ That keeps the far end of the trim range (85 C with high R and C) off code 0
 and `oor`. Every sum is over one period, so it is odd and the assumed -1 never
 ties.
 
-`fine` and `chop` are sampled at the start of each calibration.
+`fine` and `chop` are sampled at the start of each calibration. Release
+`rst_n` at least 2 us after the supplies and `ibias` have reached their
+values, with `clk` running: the first estimate decides the top bit, and the
+search cannot undo it. The cal bench ramps the supplies over 1 us and
+releases `rst_n` exactly 2 us later at every corner (`startup_wait` in
+`benches/cal.sp`).
 
-| `fine` | `chop` | search | estimates | chips | time at 10.54 MHz |
+| `fine` | `chop` | search | estimates | chips | time at 10.56 MHz |
 |---|---|---|---|---|---|
-| 1 | 1 | six bits, code[5] to code[0], two searches averaged (default) | 12 | 876 | 83.1 us |
-| 1 | 0 | six bits, one search | 6 | 438 | 41.6 us |
-| 0 | 1 | five bits on code[5:1], code[0] held at 0, two searches averaged | 10 | 730 | 69.3 us |
+| 1 | 1 | six bits, code[5] to code[0], two searches averaged (default) | 12 | 876 | 83.0 us |
+| 1 | 0 | six bits, one search | 6 | 438 | 41.5 us |
+| 0 | 1 | five bits on code[5:1], code[0] held at 0, two searches averaged | 10 | 730 | 69.1 us |
 | 0 | 0 | five bits, one search (the specification's search) | 5 | 365 | 34.6 us |
 
 With `chop` high the controller runs the whole search twice, once on the
@@ -263,7 +271,7 @@ half goes: down when both searches ended on a tie (|R(5)| = 1 on both sides,
 the usual case), because each such search returns the code above its
 crossing.
 
-The chip clock is 10.5388 MHz (`benches/chip_clock.inc`, written by
+The chip clock is 10.5571 MHz (`benches/chip_clock.inc`, written by
 `make chip-clock`). `scripts/chip_clock.py` chooses it for fine mode on the
 model of the channel with the model bench's parameters at tt, ss_cold and
 ff_hot (the extracted biquad2 included) and the controller's own chip streams.
@@ -274,8 +282,11 @@ and output offsets of 0 and +-10 mV, with every result judged, ends and `oor`
 included, and holds the five-bit worst within the specification's 3 %
 stretch. Only products whose target lies below the lowest or above the
 highest estimated code are left out, because there the result rests on the
-R(5) assumed at code 0 whatever the clock. At 10.5388 MHz the model's worst
-over the three corners is 1.59 % in fine mode and 2.80 % with five bits.
+R(5) assumed at code 0 whatever the clock. At 10.5571 MHz the model's worst
+over the three corners is 1.61 % in fine mode (ff_hot, RC 1.31, code 4) and
+2.96 % with five bits (ss_cold, +-10 mV, RC 1.29, code 7), from `make
+chip-clock` on commit 756db9f (model, extracted biquad2 with the plate tracks
+over X).
 
 | port | direction | meaning |
 |---|---|---|

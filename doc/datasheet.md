@@ -79,7 +79,8 @@ Controller (`baton_ctrl`):
 | supply | 1.62 | 1.8 | 1.98 | V |
 | temperature | -20 | 27 | 85 | C |
 | bias current | | 20 | | uA |
-| chip clock | | 10.5388 | | MHz |
+| chip clock | | 10.5571 | | MHz |
+| wait from supplies and bias to the release of `rst_n` | 2 | | | us |
 | input common mode | | VDD/2 | | |
 | source resistance, per side | | 100 | | Ohm |
 | load, per side, beside the comparator | | 2 | | pF |
@@ -106,16 +107,21 @@ sides of its sign change, so a half step is decided by the estimates.
 
 | `fine` | `chop` | search | chips | time |
 |---|---|---|---|---|
-| 1 | 1 | six bits, two searches averaged (default) | 876 | 83.1 us |
-| 1 | 0 | six bits, one search | 438 | 41.6 us |
-| 0 | 1 | five bits on `code[5:1]`, two searches averaged | 730 | 69.3 us |
+| 1 | 1 | six bits, two searches averaged (default) | 876 | 83.0 us |
+| 1 | 0 | six bits, one search | 438 | 41.5 us |
+| 0 | 1 | five bits on `code[5:1]`, two searches averaged | 730 | 69.1 us |
 | 0 | 0 | five bits, one search | 365 | 34.6 us |
 
 To calibrate:
 
-1. Power the channel, apply `ibias` and start `clk`.
-2. Release `rst_n` (or raise `start`) with `chop` and `fine` high.
-3. Wait for `done`, 876 chips or 83.1 us. Keep `clk` running until then.
+1. Power the channel, apply `ibias` and start `clk`, holding `rst_n` low.
+2. Release `rst_n` at least 2 us after `vdda`, `vddd` and `ibias` have
+   reached their values (or raise `start` later), with `chop` and `fine`
+   high. The first estimate decides the top bit, and the search cannot undo
+   it, so the channel must have settled by then. The cal bench ramps the
+   supplies over 1 us and releases `rst_n` exactly 2 us later at every
+   corner.
+3. Wait for `done`, 876 chips or 83.0 us. Keep `clk` running until then.
 4. Read `oor`. When it is high the RC product lies at or beyond an end of the
    trim range and the cutoff may miss its limit.
 
