@@ -30,17 +30,13 @@ build/rtl/cal_monitor.vvp: rtl/baton_ctrl.sv benches/cal_monitor.sv
 logic:
 	bash rtl/run_logic.sh
 
-# chip clock chosen for fine mode on the model bench's parameters at three corners,
-# for example make chip-clock MODEL_SIM="--samples 0 --schematic"
+# chip clock of both modes, chosen on the model bench's parameters at the typical
+# corner, for example make chip-clock MODEL_SIM="--samples 0 --schematic"
 MODEL_SIM ?= --samples 0
-MODEL_CORNERS := tt ss_cold ff_hot
-model_params = $(foreach corner,$(MODEL_CORNERS),$(1)/$(corner)/spec/model/$(corner)/model.params)
 chip-clock: rtl extract logic
-	for corner in $(MODEL_CORNERS); do \
-	  signoff sim signoff/baton_tune.toml model --corner $$corner $(MODEL_SIM) \
-	    --out build/chip_clock/params/$$corner || exit 1; \
-	done
-	$(PYTHON) scripts/chip_clock.py $(call model_params,build/chip_clock/params) --include benches/chip_clock.inc
+	signoff sim signoff/baton_tune.toml model --corner tt $(MODEL_SIM) --out build/chip_clock/params
+	$(PYTHON) scripts/chip_clock.py build/chip_clock/params/spec/model/tt/model.params \
+	  --include benches/chip_clock.inc
 
 # decision tables of the model at the project's chip clock for the controller testbench
 CASE_PARAMS := build/cases/params/spec/model/tt/model.params
@@ -88,7 +84,7 @@ REFCAL_AT_ci :=
 REFCAL_AT_samples = --corner tt --samples $(if $(filter 1,$(REFCAL_SAMPLE)),2,$(REFCAL_SAMPLE))
 REFCAL_AT_ss_cold := --corner ss_cold --samples 0
 REFCAL_AT_hot := --corner ss_cold --at temp=85 --samples 0
-refcal: rtl
+refcal: rtl extract
 	mkdir -p build/refcal
 	@status=0; \
 	$(foreach settings,tight ci,$(foreach point,samples ss_cold hot, \
@@ -108,16 +104,12 @@ cap-corners:
 noise-attempts:
 	bash scripts/noise_attempts.sh
 
-# channel model calibrated in both modes over R and C around their typical values, with
-# the model bench's parameters of each corner, outside CI
+# channel model calibrated in both modes over R and C at the typical corner's parameters, outside CI
 SWEEP_JOBS ?= 3
-SWEEP_RUN = make sweep, model bench parameters of signoff sim ... model --corner C $(MODEL_SIM), C in $(MODEL_CORNERS)
+SWEEP_RUN = make sweep, model bench parameters of signoff sim ... model --corner tt $(MODEL_SIM)
 sweep: rtl extract
-	for corner in $(MODEL_CORNERS); do \
-	  signoff sim signoff/baton_tune.toml model --corner $$corner $(MODEL_SIM) \
-	    --out build/sweep/params/$$corner || exit 1; \
-	done
-	$(PYTHON) model/model_sweep.py $(call model_params,build/sweep/params) --jobs $(SWEEP_JOBS) \
+	signoff sim signoff/baton_tune.toml model --corner tt $(MODEL_SIM) --out build/sweep/params
+	$(PYTHON) model/model_sweep.py build/sweep/params/spec/model/tt/model.params --jobs $(SWEEP_JOBS) \
 	  --run "$(SWEEP_RUN)"
 	$(PYTHON) model/plot_sweep.py --label "$(SWEEP_RUN)"
 

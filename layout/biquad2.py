@@ -41,13 +41,6 @@ DUMMY_LENGTH = 38.509
 TRACKS = (-2.28, -0.76, 0.76, 2.28)
 X_COLLECT = 78.9
 
-# An off bit passes what its plate has to ground on to x, and an on bit only what the
-# plate has to x. The tracks of the two largest bits therefore run over a met1 strip
-# on x along their whole length, joined by an li runner below the half's plate rows
-# to its collector.
-SHIELDED_BITS = (4, 5)
-SHIELD_WIDTH = 0.9
-
 # bands below the array, top down
 Y_OUT = -47.5
 Y_BUS = -50.0
@@ -360,7 +353,7 @@ def draw_array(canvas):
     lengths = element_lengths()
     columns = c1_columns()
     check_counts(columns)
-    tracks, exits, shields = [], [], []
+    tracks, exits = [], []
 
     def c1_bus(part):
         return "vocm" if part == "fixed" else "p" + part[1]
@@ -404,7 +397,6 @@ def draw_array(canvas):
                 exits.append((net, x_sign * cx, x_gap))
         for (x, net), top in tops.items():
             tracks.append((x, top, net))
-        shields += [(x, top, net) for (x, net), top in tops.items() if net[0] in "pn" and int(net[1]) in SHIELDED_BITS]
 
         # C2p element on row 0, left half, with its mirror C2n
         if c2:
@@ -442,22 +434,7 @@ def draw_array(canvas):
     y = snap(slot_y(0) - DUMMY_LENGTH / 2) - 0.6
     canvas.horizontal("met3", y, -column_x(DUMMY_COLUMN), -column_x(len(C2_ROW)), 0.6, mirror=True)
     canvas.vertical("met3", -column_x(DUMMY_COLUMN), slot_y(-1), slot_y(ROWS), 1.0, mirror=True)
-    draw_shields(canvas, shields)
     return tracks, exits
-
-
-def draw_shields(canvas, shields):
-    """x strips under the shielded plate tracks, from their landings down past the half's plate rows."""
-    for half, collector, below in (("p", -X_COLLECT, "n0"), ("n", X_COLLECT, "q5")):
-        y = (bus_y(f"{half}5") + bus_y(below)) / 2
-        xs = []
-        for x, top, net in shields:
-            if net[0] == half:
-                canvas.vertical("met1", x, y - 0.25, top, SHIELD_WIDTH)
-                canvas.via("li", x, y)
-                xs.append(x)
-        canvas.horizontal("li", y, min(xs + [collector]) - 0.25, max(xs + [collector]) + 0.25, 0.5)
-        canvas.stack("li", "met4", collector, y)
 
 
 def draw_top_wiring(canvas, exits):

@@ -31,17 +31,6 @@ def scaled(values, r_scale=1.0, c_scale=1.0):
     return result
 
 
-def spread(values, typical):
-    """R and C of one corner's parameters over the typical ones, from the resistors and the arrays at code 26."""
-    resistors = [f"b{cell}_{name}" for cell in (1, 2) for name in ("r1", "r2", "r3")]
-    arrays = [f"b{cell}_{name}_26" for cell in (1, 2) for name in ("c1", "c2")]
-    try:
-        return (sum(values[name] for name in resistors) / sum(typical[name] for name in resistors),
-                sum(values[name] for name in arrays) / sum(typical[name] for name in arrays))
-    except KeyError as missing:
-        raise NetworkError(f"no parameter {missing.args[0]}") from None
-
-
 def network(values, prefix, code):
     """Conductances and capacitances of one biquad at one code."""
     try:

@@ -36,34 +36,29 @@ def main():
         print(f"plot_sweep: {error}", file=sys.stderr)
         return 1
 
-    # Keep the error of largest magnitude over the offsets at each point, a row of modes per corner
+    # Keep the error of largest magnitude over the offsets at each point
     spreads = sorted({int(row["r_pct"]) for row in rows} | {int(row["c_pct"]) for row in rows})
-    corners = list(dict.fromkeys(row["corner"] for row in rows))
-    modes = ((1, 1), (1, 0), (0, 1), (0, 0))
-    figure, axes = plt.subplots(len(corners), len(modes), figsize=(12.0, 3.1 * len(corners) + 0.8),
-                                sharex=True, sharey=True, squeeze=False)
-    for corner, line in zip(corners, axes):
-        for (fine, chop), axis in zip(modes, line):
-            grid = np.full((len(spreads), len(spreads)), np.nan)
-            for row in rows:
-                if row["corner"] != corner or int(row["fine"]) != fine or int(row["chop"]) != chop:
-                    continue
-                i = spreads.index(int(row["c_pct"]))
-                j = spreads.index(int(row["r_pct"]))
-                error = float(row["error_pct"])
-                if np.isnan(grid[i, j]) or abs(error) > abs(grid[i, j]):
-                    grid[i, j] = error
-            image = axis.imshow(grid, origin="lower", cmap="RdBu_r", vmin=-5, vmax=5,
-                                extent=(spreads[0] - 2.5, spreads[-1] + 2.5, spreads[0] - 2.5, spreads[-1] + 2.5))
-            for i, c_pct in enumerate(spreads):
-                for j, r_pct in enumerate(spreads):
-                    axis.text(r_pct, c_pct, f"{grid[i, j]:.1f}", ha="center", va="center", fontsize=5)
-            axis.set_title(f"{corner}, {'fine' if fine else 'five bits'}, chop {'high' if chop else 'low'}",
-                           fontsize=8)
-            axis.set_xticks(spreads)
-            axis.set_yticks(spreads)
-            axis.tick_params(labelsize=6)
-    for axis in axes[-1]:
+    figure, axes = plt.subplots(2, 2, figsize=(7.6, 6.6), sharex=True, sharey=True)
+    for (fine, chop), axis in zip(((1, 1), (1, 0), (0, 1), (0, 0)), axes.flat):
+        grid = np.full((len(spreads), len(spreads)), np.nan)
+        for row in rows:
+            if int(row["fine"]) != fine or int(row["chop"]) != chop:
+                continue
+            i = spreads.index(int(row["c_pct"]))
+            j = spreads.index(int(row["r_pct"]))
+            error = float(row["error_pct"])
+            if np.isnan(grid[i, j]) or abs(error) > abs(grid[i, j]):
+                grid[i, j] = error
+        image = axis.imshow(grid, origin="lower", cmap="RdBu_r", vmin=-5, vmax=5,
+                            extent=(spreads[0] - 2.5, spreads[-1] + 2.5, spreads[0] - 2.5, spreads[-1] + 2.5))
+        for i, c_pct in enumerate(spreads):
+            for j, r_pct in enumerate(spreads):
+                axis.text(r_pct, c_pct, f"{grid[i, j]:.1f}", ha="center", va="center", fontsize=5)
+        axis.set_title(f"{'fine' if fine else 'five bits'}, chop {'high' if chop else 'low'}", fontsize=8)
+        axis.set_xticks(spreads)
+        axis.set_yticks(spreads)
+        axis.tick_params(labelsize=6)
+    for axis in axes[1]:
         axis.set_xlabel("R spread (%)", fontsize=7)
     for axis in axes[:, 0]:
         axis.set_ylabel("C spread (%)", fontsize=7)

@@ -81,9 +81,6 @@ module baton_ctrl (
     logic signed [7:0] high_r;
     logic [5:0]        first_code;
     logic              first_oor;
-    logic [5:0]        first_prefix;
-    logic [5:0]        first_low;
-    logic [5:0]        first_high;
 
     // The five-bit search holds code[0] at 0, so its last estimate tests code[1]
     // and its codes step by two
@@ -118,6 +115,8 @@ module baton_ctrl (
     logic signed [7:0] next_high;
     logic [5:0]        result;
     logic              result_oor;
+    logic [6:0]        pair_sum;
+    logic [5:0]        average;
 
     assign keep        = sum < 0;
     assign next_prefix = keep ? code : prefix;
@@ -141,33 +140,9 @@ module baton_ctrl (
         end
     end
 
-    // Crossing of a six-bit search between its prefix and the next code, from
-    // the sizes of the two bracketing R(5). A search that ran to the top code
-    // counts as a tie between codes 62 and 63.
-    logic [5:0] cross_prefix;
-    logic [5:0] cross_low;
-    logic [5:0] cross_high;
-
-    assign cross_prefix = (next_prefix == code_top) ? code_top - 6'd1 : next_prefix;
-    assign cross_low    = (next_prefix == code_top) ? 6'd1 : 6'(-bracket_low);
-    assign cross_high   = (next_prefix == code_top) ? 6'd1 : 6'(next_high);
-
-    // Average the two searches. Five bits take the exact mean of their even codes.
-    // Six bits take the code nearest the mean of the crossings p + L/(L + H), the
-    // upper on a tie as one search does, which is the upper half when
-    // L1 L2 >= H1 H2. The estimates decide a half, so it is not always rounded up.
-    logic [6:0]  pair_sum;
-    logic [11:0] low_product;
-    logic [11:0] high_product;
-    logic        upper_half;
-    logic [5:0]  average;
-
-    assign low_product  = first_low * cross_low;
-    assign high_product = first_high * cross_high;
-    assign upper_half   = low_product >= high_product;
-    assign pair_sum     = fine_mode ? {1'b0, first_prefix} + {1'b0, cross_prefix} + 7'd1 + {6'd0, upper_half}
-                                    : {1'b0, first_code} + {1'b0, result};
-    assign average      = pair_sum[6:1];
+    // Average the two searches in steps of the mode, half-way rounding up
+    assign pair_sum = {1'b0, first_code} + {1'b0, result} + {1'b0, step};
+    assign average  = pair_sum[6:1] & {5'b11111, fine_mode};
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -188,11 +163,8 @@ module baton_ctrl (
             total      <= 8'sd0;
             low_r      <= 8'sd0;
             high_r     <= 8'sd0;
-            first_code   <= 6'd0;
-            first_oor    <= 1'b0;
-            first_prefix <= 6'd0;
-            first_low    <= 6'd0;
-            first_high   <= 6'd0;
+            first_code <= 6'd0;
+            first_oor  <= 1'b0;
         end else if (begin_cal) begin
             chip      <= 1'b1;
             busy      <= 1'b1;
@@ -227,15 +199,12 @@ module baton_ctrl (
                     mask <= mask >> 1;
                     code <= next_prefix | (mask >> 1);
                 end else if (chop_mode && !second) begin
-                    first_code   <= result;
-                    first_oor    <= result_oor;
-                    first_prefix <= cross_prefix;
-                    first_low    <= cross_low;
-                    first_high   <= cross_high;
-                    second       <= 1'b1;
-                    mask         <= MASK_FIRST;
-                    prefix       <= 6'd0;
-                    code         <= CODE_FIRST;
+                    first_code <= result;
+                    first_oor  <= result_oor;
+                    second     <= 1'b1;
+                    mask       <= MASK_FIRST;
+                    prefix     <= 6'd0;
+                    code       <= CODE_FIRST;
                 end else begin
                     code   <= chop_mode ? average : result;
                     oor    <= chop_mode ? (first_oor | result_oor) : result_oor;

@@ -292,7 +292,7 @@ module tb_baton_ctrl;
                 return;
             end
         end
-        if (want_code < 0 || want_code > 63 || (!fine_value && !chop_value && want_code % 2 != 0)) begin
+        if (want_code < 0 || want_code > 63 || (!fine_value && want_code % 2 != 0)) begin
             fail($sformatf("%s: code %0d with fine %0d", path, want_code, fine_value));
             $fclose(fd);
             return;
@@ -381,27 +381,15 @@ module tb_baton_ctrl;
         set_step(0, 60, 2, -9, -1, 1, 9);
         calibrate(0, 0, 62, 0, "five bits, step at code 60 gives 62 without oor");
 
-        // Five bits, chop high: one search per polarity and the exact mean of the two
+        // Five bits, chop high: one search per polarity, averaged in steps of two
         set_step(0, 24, 2, -9, -1, 1, 9);
         set_step(1, 32, 2, -9, -1, 1, 9);
         calibrate(0, 1, 30, 0, "five bits, chop high, searches 26 and 34");
         set_step(1, 34, 2, -9, -1, 1, 9);
-        calibrate(0, 1, 31, 0, "five bits, chop high, searches 26 and 36 give the odd mean 31");
-        set_step(1, 26, 2, -9, -1, 1, 9);
-        calibrate(0, 1, 27, 0, "five bits, chop high, searches 26 and 28 split by one step give 27");
-        set_step(0, 26, 2, -9, -1, 1, 9);
-        set_step(1, 24, 2, -9, -1, 1, 9);
-        calibrate(0, 1, 27, 0, "five bits, chop high, searches 28 and 26 split by one step give 27");
-        set_step(1, 28, 2, -9, -1, 1, 9);
-        calibrate(0, 1, 29, 0, "five bits, chop high, searches 28 and 30 split by one step give 29");
-        set_step(0, 24, 2, -9, -1, 1, 9);
-        calibrate(0, 1, 28, 0, "five bits, chop high, searches 26 and 30 split by two steps give 28");
-        set_step(0, 28, 2, -9, -1, 1, 9);
-        set_step(1, 24, 2, -9, -1, 1, 9);
-        calibrate(0, 1, 28, 0, "five bits, chop high, searches 30 and 26 split by two steps give 28");
+        calibrate(0, 1, 32, 0, "five bits, chop high, searches 26 and 36 round up");
         set_all(0, -5);
         set_step(1, 54, 2, -9, -1, 1, 9);
-        calibrate(0, 1, 59, 1, "five bits, chop high, searches 62 (oor) and 56");
+        calibrate(0, 1, 60, 1, "five bits, chop high, searches 62 (oor) and 56");
         set_step(0, 0, 2, -9, -1, 1, 9);
         set_step(1, 0, 2, -9, -1, 1, 9);
         calibrate(0, 1, 2, 0, "five bits, chop high, R(5) = +1 at code 2 in both searches gives 2");
@@ -409,7 +397,7 @@ module tb_baton_ctrl;
         set_step(1, 0, 2, -9, -1, 3, 9);
         calibrate(0, 1, 0, 1, "five bits, chop high, R(5) = +3 at code 2 in both searches gives 0 and oor");
         set_step(1, 0, 2, -9, -1, 1, 9);
-        calibrate(0, 1, 1, 1, "five bits, chop high, searches 0 (oor) and 2 give 1");
+        calibrate(0, 1, 2, 1, "five bits, chop high, searches 0 (oor) and 2 round up to 2");
 
         // Six bits: bracket rule and ties
         set_step(0, 26, 1, -9, -1, 1, 9);
@@ -440,50 +428,17 @@ module tb_baton_ctrl;
         set_step(0, 62, 1, -9, -1, 1, 9);
         calibrate(1, 0, 63, 0, "six bits, step at code 62 gives 63 without oor");
 
-        // Six bits, chop high: the code nearest the mean of the two interpolated crossings
+        // Six bits, chop high
         set_step(0, 26, 1, -9, -1, 1, 9);
         set_step(1, 32, 1, -9, -1, 1, 9);
         calibrate(1, 1, 30, 0, "six bits, chop high, searches 27 and 33");
         set_step(1, 33, 1, -9, -1, 1, 9);
-        calibrate(1, 1, 30, 0, "six bits, chop high, searches 27 and 34, both from ties, give 30");
-
-        // Split by one step, crossings 26.5 and 27.5 from ties, then 26.25 and 27.25
+        calibrate(1, 1, 31, 0, "six bits, chop high, searches 27 and 34 round up");
         set_step(1, 27, 1, -9, -1, 1, 9);
-        calibrate(1, 1, 27, 0, "six bits, chop high, searches 27 and 28 with R(5) -1/+1 give 27");
-        set_step(0, 27, 1, -9, -1, 1, 9);
-        set_step(1, 26, 1, -9, -1, 1, 9);
-        calibrate(1, 1, 27, 0, "six bits, chop high, searches 28 and 27 with R(5) -1/+1 give 27");
-        set_step(0, 26, 1, -9, -1, 3, 9);
-        set_step(1, 27, 1, -9, -1, 3, 9);
-        calibrate(1, 1, 27, 0, "six bits, chop high, searches 26 and 27 with R(5) -1/+3 give 27");
-
-        // Split by one step with one lower and one upper result: the estimates decide
-        set_step(0, 26, 1, -9, -5, 1, 9);
-        set_step(1, 28, 1, -9, -1, 3, 9);
-        calibrate(1, 1, 28, 0, "six bits, chop high, searches 27 and 28, crossings 26.83 and 28.25, give 28");
-        set_step(0, 28, 1, -9, -1, 3, 9);
-        set_step(1, 26, 1, -9, -5, 1, 9);
-        calibrate(1, 1, 28, 0, "six bits, chop high, searches 28 and 27, crossings 28.25 and 26.83, give 28");
-        set_step(0, 26, 1, -9, -1, 1, 9);
-        set_step(1, 28, 1, -9, -1, 3, 9);
-        calibrate(1, 1, 27, 0, "six bits, chop high, searches 27 and 28, crossings 26.5 and 28.25, give 27");
-        set_step(0, 28, 1, -9, -1, 3, 9);
-        set_step(1, 26, 1, -9, -1, 1, 9);
-        calibrate(1, 1, 27, 0, "six bits, chop high, searches 28 and 27, crossings 28.25 and 26.5, give 27");
-
-        // Split by two steps
-        set_step(0, 26, 1, -9, -1, 1, 9);
-        set_step(1, 28, 1, -9, -1, 1, 9);
-        calibrate(1, 1, 28, 0, "six bits, chop high, searches 27 and 29 give 28");
-        set_step(0, 28, 1, -9, -1, 1, 9);
-        set_step(1, 26, 1, -9, -1, 1, 9);
-        calibrate(1, 1, 28, 0, "six bits, chop high, searches 29 and 27 give 28");
-        set_step(0, 27, 1, -9, -1, 3, 9);
-        set_step(1, 28, 1, -9, -3, 1, 9);
-        calibrate(1, 1, 28, 0, "six bits, chop high, searches 27 and 29 from unequal R(5) give 28");
+        calibrate(1, 1, 28, 0, "six bits, chop high, searches 27 and 28 round up to an even code");
         set_all(0, -5);
         set_step(1, 55, 1, -9, -1, 1, 9);
-        calibrate(1, 1, 59, 1, "six bits, chop high, searches 63 (oor) and 56");
+        calibrate(1, 1, 60, 1, "six bits, chop high, searches 63 (oor) and 56");
         set_step(0, 0, 1, -9, -1, 1, 9);
         set_step(1, 0, 1, -9, -1, 1, 9);
         calibrate(1, 1, 1, 0, "six bits, chop high, R(5) = +1 at code 1 in both searches gives 1");
@@ -491,7 +446,7 @@ module tb_baton_ctrl;
         set_step(1, 0, 1, -9, -1, 3, 9);
         calibrate(1, 1, 0, 1, "six bits, chop high, R(5) = +3 at code 1 in both searches gives 0 and oor");
         set_step(1, 0, 1, -9, -1, 1, 9);
-        calibrate(1, 1, 0, 1, "six bits, chop high, searches 0 (oor) and 1, crossings 0.25 and 0.5, give 0");
+        calibrate(1, 1, 1, 1, "six bits, chop high, searches 0 (oor) and 1 round up to 1");
 
         // Change fine and chop while idle, every mode after every other
         set_step(0, 26, 2, -9, -1, 1, 9);

@@ -58,7 +58,7 @@ BOTTOM_PLATE_X = {"6p12", "14p79"}
 # match the schematic in f0 and Q at code 26 (tt). They come out of the fixed
 # part, whose element count stays that of the nominal split.
 WIRING = {
-    "14p79": 1473.8,
+    "14p79": 1046.9,
     "0p96": 14.5,
 }
 

@@ -24,11 +24,8 @@ NO_POLE = 1e11
 STREAM_PATH = ROOT / "build" / "rtl" / "baton_chips.txt"
 STREAM_HEADER = "# baton_ctrl chip stream: chop fine cycle chip code busy"
 
-# Modes of the clock choice, both with chop high, and the output offsets it covers
+# Modes of the clock choice, both with chop high
 CHOICE_MODES = ((1, "fine"), (0, "five"))
-OFFSETS = (0.0, 10e-3, -10e-3)
-FIVE_LIMIT_PCT = 3.0
-TYPICAL = "tt"
 
 
 def report(message):
@@ -234,28 +231,10 @@ def search_result(prefix, low_r, high_r, fine):
     return code, code == 0
 
 
-def crossing_terms(prefix, low_r, high_r):
-    """Prefix and the sizes of the bracketing R(5) that place a six-bit search's crossing.
-
-    The crossing lies at prefix + L/(L + H). A search that ran to the top code
-    counts as a tie between the two top codes, and code 0 counts as R(5) = -1.
-    """
-    if prefix == CODES - 1:
-        return CODES - 2, 1, 1
-    return prefix, 1 if prefix == 0 else -low_r, high_r
-
-
 def combine(first, second, fine):
-    """Code of the two chopped searches, each given as (code, prefix, low size, high size).
-
-    Five bits take the exact mean of the two even codes. Six bits take the code
-    nearest the mean of the two interpolated crossings, the upper on a tie as in
-    one search, which puts the half above when L1 L2 >= H1 H2.
-    """
-    if not fine:
-        return (np.asarray(first[0]) + np.asarray(second[0])) // 2
-    upper = np.asarray(first[2]) * np.asarray(second[2]) >= np.asarray(first[3]) * np.asarray(second[3])
-    return (np.asarray(first[1]) + np.asarray(second[1]) + 1 + upper.astype(int)) // 2
+    """Average of the two chopped searches in steps of the mode, halves rounding up."""
+    step = 1 if fine else 2
+    return ((first + second + step) // 2) & ~(step - 1)
 
 
 def calibrate(values, rc, chip_hz, fine, chop, offset=0.0, chips=None, record=False):
@@ -268,12 +247,12 @@ def calibrate(values, rc, chip_hz, fine, chop, offset=0.0, chips=None, record=Fa
         raise ValueError(f"the chip stream holds {chips.size} cycles, a calibration needs {cycles}")
     x = 2.0 * chips[:cycles] - 1.0
 
-    # Discretise every code at every distinct RC product
-    products, rows = np.unique(rc, return_inverse=True)
-    codes = np.tile(np.arange(CODES), products.size)
-    phi, gamma = discretise(values, codes, np.repeat(products, CODES), chip_hz)
-    phi = phi.reshape(products.size, CODES, NODES, NODES)
-    gamma = gamma.reshape(products.size, CODES, NODES)
+    # Discretise every code at every RC product
+    codes = np.tile(np.arange(CODES), rc.size)
+    phi, gamma = discretise(values, codes, np.repeat(rc, CODES), chip_hz)
+    phi = phi.reshape(rc.size, CODES, NODES, NODES)
+    gamma = gamma.reshape(rc.size, CODES, NODES)
+    rows = np.arange(rc.size)
 
     state = np.zeros((rc.size, NODES))
     trial = np.full(rc.size, 32)
@@ -305,20 +284,19 @@ def calibrate(values, rc, chip_hz, fine, chop, offset=0.0, chips=None, record=Fa
         if bit > 6 - per_search:
             trial = prefix | (1 << (bit - 1))
             continue
-        searches.append([search_result(prefix[i], low_r[i], high_r[i], fine)
-                         + crossing_terms(prefix[i], low_r[i], high_r[i]) for i in range(rc.size)])
+        searches.append([search_result(prefix[i], low_r[i], high_r[i], fine) + (prefix[i],)
+                         for i in range(rc.size)])
         prefix[:] = 0
         trial[:] = 32
 
-    # Columns per search: code, oor, then the crossing's prefix and bracket sizes
-    columns = np.array(searches, dtype=int).transpose(0, 2, 1)
-    codes, flags = columns[:, 0], columns[:, 1].astype(bool)
+    codes = np.array([[result[0] for result in search] for search in searches])
+    flags = np.array([[result[1] for result in search] for search in searches])
+    bottom = np.array([[result[2] == 0 for result in search] for search in searches])
     if chop:
-        first, second = (columns[index][[0, 2, 3, 4]] for index in (0, 1))
-        outcome = {"code": combine(first, second, fine), "oor": flags[0] | flags[1]}
+        outcome = {"code": combine(codes[0], codes[1], fine), "oor": flags[0] | flags[1]}
     else:
         outcome = {"code": codes[0], "oor": flags[0]}
-    outcome.update(searches=codes, bottom=(columns[:, 2] == 0).any(axis=0))
+    outcome.update(searches=codes, bottom=bottom.any(axis=0))
     if record:
         outcome.update(decisions=decisions, history=history)
     return outcome
@@ -346,6 +324,16 @@ class Cutoffs:
         return np.array([self.error(product, code) for product, code in zip(rc, codes)])
 
 
+def judged_errors(cutoffs, rc, outcome):
+    """Errors of the calibrations that the clock can centre.
+
+    Searches that end below the lowest estimated code rest on the assumed
+    R(5) of code 0, and results out of range are left out.
+    """
+    kept = ~outcome["oor"] & ~outcome["bottom"]
+    return cutoffs.errors(rc[kept], outcome["code"][kept]), kept
+
+
 def worst(errors):
     """Error of largest magnitude, keeping its sign."""
     errors = np.asarray(errors, dtype=float)
@@ -354,83 +342,23 @@ def worst(errors):
     return float(errors[np.argmax(np.abs(errors))])
 
 
-# ---- Corners ----------------------------------------------------------------
-
-class Corner:
-    """Model parameters of one corner, with R and C spread around the typical values."""
-
-    def __init__(self, name, values, typical):
-        self.name = name
-        self.values = values
-        self.ratio = rc_ratio(values, typical)
-        self.cutoffs = Cutoffs(values)
-
-    def scales(self, rc):
-        """RC products of this corner's own parameters that give the typical products rc."""
-        return np.asarray(rc, dtype=float) / self.ratio
-
-    def reachable(self, rc, fine):
-        """Typical RC products whose target lies between the lowest and highest estimated codes.
-
-        Below the lowest, a search rests on the R(5) assumed at code 0 whatever
-        the clock.
-        """
-        step = 1 if fine else 2
-        return np.array([self.cutoffs.error(scale, step) >= 0 and self.cutoffs.error(scale, CODES - step) <= 0
-                         for scale in self.scales(rc)])
-
-
-def rc_ratio(values, typical):
-    """RC product of a corner over the typical corner."""
-    r_ratio, c_ratio = model_network.spread(values, typical)
-    return r_ratio * c_ratio
-
-
-def corner_errors(corner, rc, chip_hz, fine):
-    """Cutoff errors of every chopped calibration at every reachable RC product and offset.
-
-    Rows run over the offsets, then the RC products. Results at the range ends
-    and out of range are judged like every other.
-    """
-    kept = rc[corner.reachable(rc, fine)]
-    scales = np.tile(corner.scales(kept), len(OFFSETS))
-    offsets = np.repeat(OFFSETS, kept.size)
-    outcome = calibrate(corner.values, scales, chip_hz, fine, 1, offsets)
-    return corner.cutoffs.errors(scales, outcome["code"]), np.tile(kept, len(OFFSETS)), offsets, outcome
-
-
-def mode_worst(corners, rc, chip_hz):
-    """Worst error magnitude of each mode over every corner, offset and reachable RC product."""
-    return {name: max(abs(worst(corner_errors(corner, rc, chip_hz, fine)[0])) for corner in corners)
-            for fine, name in CHOICE_MODES}
-
-
-def choose_clock(corners, rc, centre, span=0.04, steps=81):
-    """Chip clock with the least worst fine-mode error, the five-bit worst held within 3 %.
-
-    Where no clock holds the five-bit mode within 3 %, it is held within 0.02 %
-    of its own least worst. Among the clocks within 0.02 % of the least fine
-    worst, the middle one is taken.
-    """
+def choose_clock(values, rc, centre, span=0.04, steps=161):
+    """Chip clock with the least worst error over both modes, chop high."""
+    cutoffs = Cutoffs(values)
     grid = centre * np.linspace(1 - span, 1 + span, steps)
     table = []
     for index, chip_hz in enumerate(grid):
-        table.append(mode_worst(corners, rc, chip_hz))
-        if index % 8 == 0:
-            report(f"  clock {chip_hz / 1e6:.4f} MHz: worst {table[-1]['fine']:.2f} % fine, "
-                   f"{table[-1]['five']:.2f} % five-bit")
-    return pick_clock(grid, table), table
-
-
-def pick_clock(grid, table):
-    """The middle of the clocks nearest the least fine worst among those that hold the five-bit limit."""
-    fine = np.array([row["fine"] for row in table])
-    five = np.array([row["five"] for row in table])
-    if fine.size == 0 or not np.all(np.isfinite(fine)) or not np.all(np.isfinite(five)):
-        raise ValueError("no finite worst error to choose a clock on")
-    allowed = five <= max(FIVE_LIMIT_PCT, five.min() + 0.02)
-    flat = np.sort(np.asarray(grid)[allowed & (fine <= fine[allowed].min() + 0.02)])
-    return float(flat[len(flat) // 2])
+        row = {}
+        for fine, name in CHOICE_MODES:
+            errors, _ = judged_errors(cutoffs, rc, calibrate(values, rc, chip_hz, fine, 1))
+            row[name] = abs(worst(errors))
+        table.append(row)
+        if index % 16 == 0:
+            report(f"  clock {chip_hz / 1e6:.4f} MHz: worst {row['fine']:.2f} % fine, {row['five']:.2f} % five-bit")
+    larger = np.array([max(row.values()) for row in table])
+    flat = np.nonzero(larger <= larger.min() + 0.02)[0]
+    choice = flat[len(flat) // 2]
+    return grid[choice], table[choice], cutoffs
 
 
 # ---- RTL chip stream --------------------------------------------------------
@@ -500,10 +428,10 @@ def write_case(path, values, corner, rc, offset, fine, chop, chip_hz, chips):
     report(f"  R(5) by code: {estimates_r}")
 
 
-def write_include(path, names, chip_hz):
+def write_include(path, corner, chip_hz):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(f"* generated by scripts/chip_clock.py (make chip-clock) from the model at corners "
-                          f"{', '.join(names)}\n.param tchip={1.0 / chip_hz:.6g}\n")
+    Path(path).write_text(f"* generated by scripts/chip_clock.py (make chip-clock) from the model at corner {corner}\n"
+                          f".param tchip={1.0 / chip_hz:.6g}\n")
     report(f"wrote {path}")
 
 
@@ -516,69 +444,33 @@ def read_clock(path):
     raise ValueError(f"{path} sets no tchip")
 
 
-def read_corners(paths):
-    """Parameters of every corner, each with R and C referred to the typical corner's."""
-    loaded = [(params_corner(path), read_params(path)) for path in paths]
-    names = [name for name, _ in loaded]
-    if len(set(names)) != len(names):
-        raise ValueError(f"a corner is given twice: {', '.join(names)}")
-    typical = dict(loaded).get(TYPICAL)
-    if typical is None:
-        raise ValueError(f"no {TYPICAL} parameters among corners {', '.join(names)} to take the typical R and C from")
-    return [Corner(name, values, typical) for name, values in loaded]
-
-
-def report_worst(corners, rc, chip_hz):
-    """Worst error of both modes at one clock, per corner and offset, then over all."""
-    overall = {}
-    for fine, name in CHOICE_MODES:
-        for corner in corners:
-            errors, products, offsets, outcome = corner_errors(corner, rc, chip_hz, fine)
-            for offset in OFFSETS:
-                rows = np.nonzero(offsets == offset)[0]
-                index = rows[np.argmax(np.abs(errors[rows]))]
-                report(f"{name} {corner.name} offset {offset * 1e3:+.0f} mV: worst {errors[index]:+.2f} % at RC "
-                       f"{products[index]:.3f}, code {outcome['code'][index]} (searches "
-                       f"{outcome['searches'][0, index]} and {outcome['searches'][1, index]})")
-            left = rc[~corner.reachable(rc, fine)]
-            if left.size:
-                report(f"{name} {corner.name}: RC {', '.join(f'{product:.3f}' for product in left)} beyond the "
-                       f"estimated codes, not judged")
-            overall[name] = max(overall.get(name, 0.0), abs(worst(errors)))
-        report(f"worst_{name}_pct = {overall[name]:.2f}")
-    return overall
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", nargs="+", help="model.params of the model bench, one per corner, tt among them")
+    parser.add_argument("params", help="model.params of the model bench")
     parser.add_argument("--stream", default=str(STREAM_PATH), help="chip stream dumped by the RTL bench")
     parser.add_argument("--clock", type=float, help="use this chip clock in Hz instead of choosing one")
     parser.add_argument("--clock-include", help="use the chip clock of this include instead of choosing one")
     parser.add_argument("--include", help="write the chosen clock as an ngspice .param line to this path")
-    parser.add_argument("--case", help="write a decision table of the first corner for the RTL bench to this path")
+    parser.add_argument("--case", help="write a decision table for the RTL bench to this path")
     parser.add_argument("--case-rc", type=float, default=1.0)
     parser.add_argument("--case-offset-mv", type=float, default=0.0, help="output offset in mV")
     parser.add_argument("--case-chop", type=int, default=1, choices=(0, 1))
     parser.add_argument("--case-fine", type=int, default=1, choices=(0, 1))
     args = parser.parse_args(argv)
 
-    # Read the models and the RTL streams
+    # Read the model and the RTL streams
     try:
-        corners = read_corners(args.params)
+        values = read_params(args.params)
+        corner = params_corner(args.params)
         streams = read_stream(args.stream)
         period = check_streams(streams)
         fixed = args.clock or (read_clock(args.clock_include) if args.clock_include else None)
     except (OSError, ValueError) as error:
         report(f"error: {error}")
         return 1
-    names = [corner.name for corner in corners]
-    report(f"model at corners {', '.join(names)}, RTL chip streams of both modes match the LFSR")
-    for corner in corners:
-        report(f"  {corner.name}: RC {corner.ratio:.4f} of typical")
-    typical = next(corner for corner in corners if corner.name == TYPICAL)
+    report(f"model at corner {corner}, RTL chip streams of both modes match the LFSR")
     try:
-        centre = crossing(typical.values, period)
+        centre = crossing(values, period)
     except ValueError as error:
         report(f"error: {error}")
         return 1
@@ -587,24 +479,30 @@ def main(argv=None):
     # Choose the chip clock over the trim range
     rc = np.round(np.arange(0.70, 1.4301, 0.005), 4)
     if fixed:
-        chip_hz = fixed
+        chip_hz, cutoffs = fixed, Cutoffs(values)
     else:
-        report("choosing the chip clock over RC 0.70 to 1.43 of typical, offsets 0 and +-10 mV, chop high")
-        try:
-            chip_hz, _ = choose_clock(corners, rc, centre)
-        except ValueError as error:
-            report(f"error: {error}")
-            return 1
-    report_worst(corners, rc, chip_hz)
+        report("choosing the chip clock over RC 0.70 to 1.43, fine high and low, chop high")
+        chip_hz, _, cutoffs = choose_clock(values, rc, centre)
+    report("mode  RC     code  searches  error %")
+    for fine, name in CHOICE_MODES:
+        outcome = calibrate(values, rc, chip_hz, fine, 1, chips=streams[(fine, 1)])
+        errors, kept = judged_errors(cutoffs, rc, outcome)
+        for index in np.nonzero(kept)[0][::8]:
+            report(f"{name}  {rc[index]:.3f}  {outcome['code'][index]:4d}  {outcome['searches'][0, index]:3d} "
+                   f"{outcome['searches'][1, index]:3d}   {cutoffs.error(rc[index], outcome['code'][index]):+6.2f}")
+        left = rc[~kept]
+        report(f"{name}: {len(left)} of {rc.size} left out (oor or below the lowest estimated code)"
+               + (f", RC {left.min():.2f} to {left.max():.2f}" if left.size else ""))
+        report(f"worst_{name}_pct = {worst(errors):+.2f}")
     report(f"chip_clock_mhz = {chip_hz / 1e6:.4f}")
     report(f"tchip_ns = {1e9 / chip_hz:.4f}")
 
     if args.case:
         fine, chop = args.case_fine, args.case_chop
-        write_case(args.case, corners[0].values, corners[0].name, args.case_rc, args.case_offset_mv * 1e-3, fine,
-                   chop, chip_hz, streams[(fine, chop)])
+        write_case(args.case, values, corner, args.case_rc, args.case_offset_mv * 1e-3, fine, chop, chip_hz,
+                   streams[(fine, chop)])
     if args.include:
-        write_include(args.include, names, chip_hz)
+        write_include(args.include, corner, chip_hz)
     return 0
 
 

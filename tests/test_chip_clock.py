@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import chip_clock as model  # noqa: E402
-import model_network  # noqa: E402
 import model_nominal  # noqa: E402
 
 CLOCK = 10.8e6
@@ -151,66 +150,12 @@ def test_range_ends_of_both_modes():
     assert model.search_result(62, -1, 0, 0) == (62, True)
 
 
-def test_crossing_terms_at_the_ends():
-    print("a search at the top code ties between 62 and 63, and code 0 counts as R(5) = -1")
-    assert model.crossing_terms(24, -3, 1) == (24, 3, 1)
-    assert model.crossing_terms(0, -7, 3) == (0, 1, 3)
-    assert model.crossing_terms(63, -5, 9) == (62, 1, 1)
-
-
-def search(prefix, low_r, high_r, fine=1):
-    """One search as combine takes it: code, then the crossing terms."""
-    return (model.search_result(prefix, low_r, high_r, fine)[0],) + model.crossing_terms(prefix, low_r, high_r)
-
-
-def test_five_bit_mean_is_exact_in_both_orders():
-    print("five bits take the exact mean of two even codes, odd codes included")
-    assert model.combine((26,), (36,), 0) == model.combine((36,), (26,), 0) == 31
-    assert model.combine((26,), (28,), 0) == model.combine((28,), (26,), 0) == 27
-    assert model.combine((26,), (34,), 0) == 30
-    assert model.combine((0,), (2,), 0) == 1
-
-
-def test_six_bit_half_follows_the_crossings_in_both_orders():
-    print("six bits take the code nearest the mean of the interpolated crossings")
-    # Crossings 26.5 and 27.5 from ties: mean 27, below the mean 27.5 of the codes
-    assert model.combine(search(26, -1, 1), search(27, -1, 1), 1) == 27
-    assert model.combine(search(27, -1, 1), search(26, -1, 1), 1) == 27
-
-    # Crossings 26.25 and 27.25: mean 26.75, above the mean 26.5 of the codes
-    assert model.combine(search(26, -1, 3), search(27, -1, 3), 1) == 27
-
-    # Codes 27 and 28 from crossings 26.83 and 28.25 (up), or 26.5 and 28.25 (down)
-    assert model.combine(search(26, -5, 1), search(28, -1, 3), 1) == 28
-    assert model.combine(search(28, -1, 3), search(26, -5, 1), 1) == 28
-    assert model.combine(search(26, -1, 1), search(28, -1, 3), 1) == 27
-    assert model.combine(search(28, -1, 3), search(26, -1, 1), 1) == 27
-
-    # Split by two, and the ends
-    assert model.combine(search(26, -1, 1), search(28, -1, 1), 1) == 28
-    assert model.combine(search(27, -1, 3), search(28, -3, 1), 1) == 28
-    assert model.combine(search(63, -5, 0), search(55, -1, 1), 1) == 59
-    assert model.combine(search(0, 0, 3), search(0, 0, 1), 1) == 0
-
-
-def test_six_bit_pair_of_equal_searches_keeps_the_search():
-    print("two equal searches give the code of one search, whatever its bracket")
-    for prefix, low_r, high_r in ((24, -1, 3), (24, -3, 1), (24, -1, 1), (0, 0, 1), (0, 0, 3), (63, -1, 0)):
-        one = search(prefix, low_r, high_r)
-        assert model.combine(one, one, 1) == one[0]
-
-
-def test_pick_clock_holds_five_bits_in_both_orders():
-    print("the least fine worst among clocks that hold five bits within 3 %, then the middle of the flat part")
-    grid = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
-    table = [{"fine": fine, "five": five} for fine, five in
-             ((2.0, 2.5), (1.5, 2.9), (1.0, 3.2), (1.01, 2.8), (1.02, 2.7), (1.8, 2.0))]
-    assert model.pick_clock(grid, table) == 5.0
-    assert model.pick_clock(grid[::-1], table[::-1]) == 5.0
-    above = [dict(row, five=row["five"] + 1.0) for row in table]
-    assert model.pick_clock(grid, above) == 6.0
-    with pytest.raises(ValueError):
-        model.pick_clock(grid, [dict(row, fine=float("nan")) for row in table])
+def test_average_in_steps_of_the_mode_both_orders():
+    print("the chopped average rounds up, in steps of two with fine low")
+    assert model.combine(27, 34, 1) == model.combine(34, 27, 1) == 31
+    assert model.combine(27, 28, 1) == 28
+    assert model.combine(26, 36, 0) == model.combine(36, 26, 0) == 32
+    assert model.combine(26, 34, 0) == 30
 
 
 def test_worst_keeps_the_sign_in_both_orders():
@@ -255,60 +200,15 @@ def test_offset_pushes_the_two_searches_apart(ideal):
     assert searches[0] < searches[1]
 
 
-def test_corner_refers_rc_to_the_typical_values(ideal):
-    print("a corner with R 10 % and C 20 % high sweeps the typical RC products with its own values")
-    slow = model_network.scaled(ideal, 1.1, 1.2)
-    corner = model.Corner("ss_cold", slow, ideal)
-    assert corner.ratio == pytest.approx(1.32, rel=1e-9)
-    assert model.rc_ratio(ideal, slow) == pytest.approx(1 / 1.32, rel=1e-9)
-    typical = model.Cutoffs(ideal)
-    for rc, code in ((0.8, 45), (1.0, 26), (1.25, 8)):
-        assert corner.cutoffs.error(corner.scales([rc])[0], code) == pytest.approx(typical.error(rc, code), abs=0.05)
-    with pytest.raises(model_network.NetworkError):
-        model.rc_ratio({name: value for name, value in slow.items() if name != "b2_c1_26"}, ideal)
-
-
-def test_reachable_products_of_each_mode(ideal):
-    print("RC products beyond the lowest or highest estimated code are not judged, five bits stop a code earlier")
-    corner = model.Corner("tt", ideal, ideal)
-    cutoffs = corner.cutoffs
-    assert list(corner.reachable([0.5, 1.0, 2.0], 1)) == [False, True, False]
-
-    # Between the targets of codes 1 and 2 only the six-bit search can land
-    low, high = 1.0, 2.0
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        low, high = (middle, high) if cutoffs.error(middle, 2) >= 0 else (low, middle)
-    between = low + 0.002
-    assert cutoffs.error(between, 1) >= 0 > cutoffs.error(between, 2)
-    assert corner.reachable([between], 1)[0] and not corner.reachable([between], 0)[0]
-
-
-def test_corner_errors_cover_every_offset(ideal):
-    print("each reachable RC product is calibrated at 0 and +-10 mV, ends included")
-    corner = model.Corner("tt", ideal, ideal)
-    rc = np.array([0.5, 0.9, 1.1])
-    errors, products, offsets, outcome = model.corner_errors(corner, rc, CLOCK, 1)
-    assert list(products) == [0.9, 1.1] * 3
-    assert list(offsets) == [0.0, 0.0, 0.01, 0.01, -0.01, -0.01]
-    assert errors.size == 6 and np.all(np.abs(errors) < 5)
-    single = model.calibrate(ideal, [1.1], CLOCK, 1, 1, -0.01)["code"][0]
-    assert outcome["code"][5] == single
-
-
-def test_corners_need_the_typical_one(tmp_path, nominal):
-    print("refusing corners without tt, or a corner given twice")
-    hot = tmp_path / "hot.params"
-    hot.write_text("# channel model parameters at corner ff_hot, 1.98 V, 85 C\n"
-                   + "".join(f"{name} {value:.9g}\n" for name, value in nominal.items()))
-    with pytest.raises(ValueError):
-        model.read_corners([hot])
-    typical = write_params(tmp_path / "tt.params", nominal)
-    with pytest.raises(ValueError):
-        model.read_corners([typical, typical])
-    corners = model.read_corners([hot, typical])
-    assert [corner.name for corner in corners] == ["ff_hot", "tt"]
-    assert corners[0].ratio == pytest.approx(1.0)
+def test_out_of_range_and_bottom_are_not_judged(ideal):
+    print("results out of range or below the lowest estimated code are left out of the clock choice")
+    rc = np.array([0.5, 1.0, 1.8])
+    outcome = model.calibrate(ideal, rc, CLOCK, 1, 1)
+    errors, kept = model.judged_errors(model.Cutoffs(ideal), rc, outcome)
+    assert list(kept) == [False, True, False]
+    assert outcome["code"][0] == 63 and outcome["oor"][0]
+    assert outcome["code"][2] == 0 and outcome["bottom"][2]
+    assert errors.size == 1
 
 
 # Inputs and outputs

@@ -27,20 +27,11 @@ def test_known_case():
 
 
 def test_five_bit_case():
-    print("reading five-bit cases: an odd code only as the mean of two searches")
+    print("reading a five-bit case, and refusing an odd five-bit code")
     case = model_sweep.parse_case(case_line(fine=0, code=62, oor=1, chips=730))
     assert case["fine"] == 0 and case["code"] == 62 and case["oor"] == 1
-    assert model_sweep.parse_case(case_line(fine=0, code=25, chips=730))["code"] == 25
     with pytest.raises(model_sweep.SweepError):
-        model_sweep.parse_case(case_line(fine=0, chop=0, code=25, chips=365))
-
-
-def test_spread_referred_to_typical():
-    print("a corner with R 10 % and C 20 % above typical runs the typical spread at its own scales")
-    case = model_sweep.parse_case(case_line(r_scale=0.85 / 1.1, c_scale=1.05 / 1.2), 1.1, 1.2)
-    assert case["r_pct"] == -15 and case["c_pct"] == 5
-    swapped = model_sweep.parse_case(case_line(r_scale=0.85 / 1.1, c_scale=1.05 / 1.2), 1.2, 1.1)
-    assert (swapped["r_pct"], swapped["c_pct"]) != (-15, 5)
+        model_sweep.parse_case(case_line(fine=0, code=25))
 
 
 def test_cases_of_one_mode():
@@ -83,47 +74,3 @@ def test_garbled_lines_fail(line):
     print(f"refusing {line!r}")
     with pytest.raises(model_sweep.SweepError):
         model_sweep.parse_case(line)
-
-
-def corner_case(corner, r_pct, c_pct, offset, hz, fine=1, chop=1, oor=0):
-    case = model_sweep.parse_case(case_line(r_scale=1 + r_pct / 100, c_scale=1 + c_pct / 100, fine=fine, chop=chop,
-                                            offset=offset, oor=oor, hz=hz))
-    return dict(case, corner=corner)
-
-
-def test_summary_of_one_corner_and_mode():
-    print("worst inside +-15 % per corner, mode and offset, and the count within 1 %")
-    cases = [corner_case("tt", 0, 0, 0.0, 2.12e6), corner_case("tt", 15, -15, 10.0, 2.08e6),
-             corner_case("tt", -15, 0, -10.0, 2.13e6), corner_case("tt", 20, 0, 0.0, 1.90e6),
-             corner_case("tt", 0, 5, 0.0, 2.11e6, oor=1), corner_case("ss_cold", 0, 0, 0.0, 2.30e6),
-             corner_case("tt", 0, 0, 0.0, 2.40e6, chop=0)]
-    line = model_sweep.summary(cases, "tt", 1, 1, "fine, chop high")
-    assert line.startswith("tt, fine, chop high: worst -1.42 % inside +-15 % at R +15 % C -15 % offset 10 mV")
-    assert "+0.47 % at 0 mV, +0.95 % at -10 mV, -1.42 % at 10 mV" in line
-    assert "2 of 4 within 1 %" in line
-    reversed_line = model_sweep.summary(cases[::-1], "tt", 1, 1, "fine, chop high")
-    assert reversed_line == line
-
-
-def test_corners_need_one_typical_file(tmp_path):
-    print("refusing corners without tt, with tt twice, or with a garbled file")
-    body = "".join(f"b{cell}_r{index} 20000\n" for cell in (1, 2) for index in (1, 2, 3))
-    body += "".join(f"b{cell}_c{index}_26 1e-12\n" for cell in (1, 2) for index in (1, 2))
-    typical = tmp_path / "tt.params"
-    typical.write_text("# channel model parameters at corner tt, 1.8 V, 27 C\n" + body)
-    slow = tmp_path / "ss.params"
-    slow.write_text("# channel model parameters at corner ss_cold, 1.62 V, -20 C\n"
-                    + body.replace("20000", "22000").replace("1e-12", "1.2e-12"))
-    corners = model_sweep.read_corners([slow, typical])
-    assert [corner.name for corner in corners] == ["ss_cold", "tt"]
-    assert corners[0].r_ratio == pytest.approx(1.1) and corners[0].c_ratio == pytest.approx(1.2)
-    with pytest.raises(model_sweep.SweepError):
-        model_sweep.read_corners([slow])
-    with pytest.raises(model_sweep.SweepError):
-        model_sweep.read_corners([typical, typical])
-    garbled = tmp_path / "garbled.params"
-    garbled.write_text("# channel model parameters at corner ff_hot, 1.98 V, 85 C\nb1_r1 twenty\n")
-    with pytest.raises(model_sweep.SweepError):
-        model_sweep.read_corners([typical, garbled])
-    with pytest.raises(model_sweep.SweepError):
-        model_sweep.read_corners([typical, tmp_path / "none.params"])
