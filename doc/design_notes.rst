@@ -455,7 +455,7 @@ now ends within +1.33 % (``make sweep`` at commit 3ffac37), and the cal bench
 at the hot crossing went from +1.89 % (code 2) to +0.27 % (code 3) (signoff
 sim runs of 2026-12-22 at a trtol of 3, extracted core).
 
-Plate tracks over x
+Plate tracks over X
 -------------------
 
 After X moved to the C1 bottom plates, the shape bench still read -0.24 % and
@@ -493,7 +493,7 @@ re-derived at code 26 (shape bench, ``signoff sim ... shape --corner tt``):
      - +0.27 %
      - -0.01 %
      - +0.06 %
-     - yes (commit 62e9e6d)
+     - built in commit 62e9e6d, not adopted
 
 Code 0 against code 26 turns bits 1, 3 and 4 over and code 63 bits 0, 2 and 5,
 so the strips of bit 4 move mainly code 0 and those of bit 5 code 63. Both
@@ -517,6 +517,9 @@ ss_cold the shifts at codes 0, 26 and 63 went from +0.55, +0.58 and +0.78 % to
 -0.89, -0.87 and -0.55 % (shape bench, commit 6880671 against 62e9e6d). The
 core keeps its 171.5 by 656.2 um, and ``signoff run signoff/biquad2.toml``
 ends in SIGNOFF PASS with pm_extracted at 71.9 deg (ss_cold, code 0).
+The second layout was merged with the candidate calibration below and taken
+out again with it, so the product keeps the layout of commit 6880671 and the
+row stands pending at +0.41 %.
 
 Chip clock of both modes
 ------------------------
@@ -665,11 +668,11 @@ ff_hot when halves round up, by -0.12, -0.28 and -0.32 % when they round to
 even, and by +0.09, -0.07 and -0.01 % with the interpolated crossings, because
 a search that ends on a tie returns the code above its crossing.
 
-The controller now takes the exact mean with five bits (an odd code can
-result) and, with six bits, the code nearest the mean of the two crossings
+The candidate controller (commit 55a8b33) takes the exact
+mean with five bits (an odd code can result) and, with six bits, the code nearest the mean of the two crossings
 p + L/(L + H), where p is a search's last kept code and L and H are the sizes
 of R(5) at p and at the code above. It is the upper half when
-L1 L2 >= H1 H2, two 6-bit products. The chip-clock model carries the same
+L1 L2 >= H1 H2, two 6-bit products. Its chip-clock model carries the same
 rule.
 
 Chip clock for fine mode
@@ -678,7 +681,7 @@ Chip clock for fine mode
 The clock was chosen on the larger worst of both modes, at tt alone, with no
 offset and without the searches that end below the lowest estimated code.
 It centred the five-bit band, and fine mode kept about the five-bit worst.
-``make chip-clock`` now runs the model bench at tt, ss_cold and ff_hot and
+The candidate's ``make chip-clock`` runs the model bench at tt, ss_cold and ff_hot and
 chooses the clock for fine mode with chop high, over RC 0.70 to 1.43 of the
 typical R and C at every corner, with offsets of 0 and +-10 mV, and with the
 five-bit worst held within 3 %.
@@ -705,7 +708,7 @@ that clock (``make cases``).
 Fine mode at three corners
 --------------------------
 
-``make sweep`` now runs the model bench at tt, ss_cold and ff_hot and
+The candidate's ``make sweep`` runs the model bench at tt, ss_cold and ff_hot and
 sweeps each corner's model over R and C around the typical values (table
 ``doc/model_sweep.csv``, commit f1003c7, chip clock 10.5388 MHz). Inside
 +-15 % of R and C, fine mode with chop high ends within -0.78 / -1.19 % at
@@ -773,3 +776,56 @@ It needs its own chip clock for fine mode, and it is not built. The reversed
 sequence gives the two searches different sign changes, but no longer
 cancels the offset. The controller keeps the plain six-bit search, and the
 best figure on the model is the sweep above, 1.25 % at worst.
+
+Candidate calibration on transistors
+------------------------------------
+
+The interpolated average, the clock chosen at three corners and the plate
+tracks over X were merged (commit d59c72f, chip clock 10.5571 MHz chosen on
+the core with the plate tracks) and run through ``.ci/run`` once, stopped
+after the cal runs at the three corners and the four mismatch samples.
+Fine mode on transistors, extracted biquad2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Searches
+     - Code
+     - Error
+     - Model code
+   * - tt
+     - 25, 25
+     - 25
+     - -0.84 %
+     - 25
+   * - ss_cold
+     - 8, 8
+     - 8
+     - -1.54 %
+     - 7
+   * - ff_hot
+     - 49, 49
+     - 49
+     - +0.02 %
+     - 50
+   * - tt samples 1 to 4
+     -
+     - 24, 25, 24, 24
+     - +0.30, -0.66, +0.33, +0.48 %
+     -
+
+ss_cold misses the project's 1 % row ``cal_fine``, which the landed design
+meets at -0.57 %. Both searches read R(5) of -1 at codes 6 and 7 and +1 at
+code 8, so the result is one decision from code 7 (about -0.05 %). The model
+put the crossing one code lower at ss_cold and one code higher at ff_hot, so
+the clock that centres the model's grid leaves the transistors' corners about
+0.4 % low on average and a code step apart, while a 1 % row at ss_cold leaves
+only +-0.25 % around the centre of its 1.5 % code step. The model carries no
+delay from strobe to stimulus (0.38 to 0.79 ns over the corners in the cal
+bench, about -0.4 % of cutoff a ns), one known part of that gap. The
+candidate is not adopted: the product keeps the layout, the chip clock
+(10.5906 MHz) and the average of commit 6880671, and the candidate stays in
+the history (merge commit d59c72f) with these runs. A clock chosen on the model can only hold 1 %
+on transistors once the model's crossing follows the transistors' at the
+corners (the skew first), or once the step is halved by a C1 half step.

@@ -123,13 +123,15 @@ plainly where that test does not exist yet.
        model, against 1.40 % with none).
      - Blocks cal_mismatch
      - Fixed. With chop high the controller runs a whole search on each
-       polarity and averages the two codes, halves rounding up (2.43 % at
-       15 mV, 2.75 % worst over the offsets swept).
+       polarity and averages the two codes, halves rounding up. Inside
+       +-15 % of R and C the five-bit search with chop high ends within
+       -3.14 % at +-10 mV and -1.46 % with none (``doc/model_sweep.csv``,
+       tt parameters, commit 3ffac37).
      - ``make sweep`` prints the worst error of each mode over offsets of 0
        and +-10 mV (the offset option of ``scripts/chip_clock.py`` that first
        printed it is gone). The controller
        testbench checks the average and its rounding, and a model table at
-       +15 mV. cal runs chop high.
+       -15 mV. cal runs chop high.
    * - C2
      - The amplifiers can latch with both outputs at a rail, since a CMFB on
        the first-stage loads can only weaken them.
@@ -315,60 +317,68 @@ circuit was simulated for it.
      - Fix
      - Test or run
    * - R22
-     - The two chopped searches were averaged with halves rounded up, so
-       every output offset pushed the code up: with +-10 mV the mean error
+     - The two chopped searches are averaged with halves rounded up, so
+       every output offset pushes the code up: with +-10 mV the mean error
        moved from +0.27 to -0.37 % (fine) and from -0.48 to -1.25 % (five
-       bits), and 18 mismatch samples at tt outside CI's draw all ended at
-       code 25 where the run without mismatch ends at 24.
+       bits).
      - Costs 0.5 to 1.7 % of margin with offset
-     - Five bits take the exact mean of the two even codes. Six bits take
-       the code nearest the mean of the two searches' crossings, each
-       interpolated from its bracketing R(5) (upper half when
-       L1 L2 >= H1 H2). One search of estimates over the sequence and its
-       complement was screened and is worse (``doc/design_notes.rst``,
-       chopped searches averaged upwards).
-     - Controller testbench cases with searches split by one and by two
-       steps in both modes and both orders. @@SWEEP22@@
+     - Built as a candidate (commit 55a8b33): the exact mean of the two even
+       codes with five bits, and with six bits the code nearest the mean of
+       the two searches' interpolated crossings. Not adopted, because it
+       came with the clock of R23 (see there). Open.
+     - Candidate: controller testbench cases with searches split by one and
+       by two steps in both modes, and the model sweep at three corners
+       (commit f1003c7), where +-10 mV moves the mean error of fine mode by
+       0.10 % at most (``doc/design_notes.rst``, chopped searches averaged
+       upwards).
    * - R23
      - A clock chosen on the worst of both modes leaves fine mode with about
-       the five-bit worst, and the datasheet compared the modes at
-       different offsets.
+       the five-bit worst.
      - Blocks the 1 % aim
-     - The clock is chosen for fine mode with the five-bit worst held within
-       3 %, and the modes are compared at the same offset.
-     - @@CLOCK23@@
+     - Built as a candidate: the clock chosen for fine mode with the
+       five-bit worst held within 3 %. Not adopted: at that clock the
+       transistors calibrate ss_cold to -1.54 % (code 8), out of the
+       project's 1 % row, where the model put code 7. Open until the model
+       follows the transistors' crossing at the corners.
+     - ``.ci/run`` of the candidate (commit d59c72f, 10.5571 MHz), stopped
+       after the cal runs: tt -0.84 %, ss_cold -1.54 %, ff_hot +0.02 %,
+       samples -0.66 to +0.48 % (``doc/design_notes.rst``, candidate
+       calibration on transistors).
    * - R24
      - The clock was chosen and the sweep run on the tt parameters alone, at
        zero offset, leaving out results next to the ends.
      - The 1 % aim judged where it was tuned
-     - The clock's objective takes offsets 0 and +-10 mV and the model
+     - Built as a candidate with R23: offsets 0 and +-10 mV, the model
        bench's parameters of tt, ss_cold and ff_hot with R and C spread
-       around their typical values. Only RC products whose target lies
-       beyond the lowest or highest estimated code are left out, since no
-       clock moves those results; ends and ``oor`` count.
-     - @@SWEEP24@@
+       around their typical values, every result but those whose target
+       lies beyond the estimated codes. Open with R23.
+     - Candidate sweep (commit f1003c7, 2916 calibrations): fine mode with
+       chop high within 1.25 % at worst inside +-15 % at the three corners.
+       The committed ``doc/model_sweep.csv`` stays that of the landed
+       design (tt parameters, commit 3ffac37).
    * - R25
      - The cal bench runs at xtrtol 3, with bypass and a 10 ns step, and a
        speed setting could flip a decision that moves the code a step.
      - Could decide a 1 % row unseen
-     - Solver settings are bench parameters of the one cal deck. ``make
-       refcal`` runs the calibration at xtrtol 1, no bypass and a 5 ns step
-       beside CI's settings and compares every estimate. The decision
-       margin of 3 mV is held above the comparator's measured resolution by
-       the row ``cmp_resolution``.
-     - @@REFCAL25@@
+     - Solver settings are parameters of the one cal deck. ``make refcal``
+       runs the calibration at xtrtol 1, no bypass and a 5 ns step beside
+       CI's settings and compares every estimate. The 3 mV decision margin
+       is held above the comparator's measured resolution by the row
+       ``cmp_resolution``.
+     - ``make refcal`` on the landed design (``doc/design_notes.rst``, cal
+       bench solver settings against a reference); row ``cmp_resolution``
+       in every CI run.
    * - R26
      - core_f0_shift judged only code 26 at tt, where the wiring in the fixed
        parts was fitted, so it could not fail; codes 0 and 63 read -0.24 and
        +0.41 %.
      - A row that cannot fail
-     - The row takes the worst of codes 0, 26 and 63. The plate tracks of C1
-       bits 4 and 5 now run over metal1 strips tied to X, so that their
-       capacitance stays at X whatever the code.
-     - Shape bench at tt: +0.27, -0.01 and +0.06 % at codes 0, 26 and 63
-       (``signoff sim ... shape``, commit 62e9e6d, extracted core), on the
-       second of three allowed layout attempts (``doc/design_notes.rst``,
-       plate tracks over X). @@SHAPE26@@
+     - The row takes the worst of codes 0, 26 and 63 and stands pending at
+       +0.41 %. Metal1 strips on X under the plate tracks of C1 bits 4 and 5
+       bring it to +0.27 % (second of three attempts, commit 62e9e6d), but
+       came out with the candidate of R23.
+     - Shape bench in every CI run; the attempts in ``doc/design_notes.rst``
+       (plate tracks over X).
    * - R27
      - hold_latch_noise and hold_latch_thd read a latch that the bench's
        nodeset and pull-down set, so they could not fail.
@@ -381,13 +391,13 @@ circuit was simulated for it.
        ``make refcal``.
    * - R28
      - The datasheet stated no wait from supply to the release of rst_n,
-       and the first estimate decides the MSB for good.
+       and the first estimate decides the top bit for good.
      - A user's start-up can end a bit off
      - The datasheet states 2 us from the supplies and bias reaching their
-       values to the release of rst_n, with the clock running. The cal bench
-       releases rst_n after exactly that wait (``startup_wait``) at every
-       corner.
-     - Every cal run of the CI run. @@START28@@
+       values to the release of rst_n, with the clock running, and the cal
+       bench releases rst_n after exactly that wait (``startup_wait``) at
+       every corner.
+     - Every cal run of the CI run.
    * - R29
      - The controller is not ready for Q tuning: one code bus, no
        saturation of code +- q, one lag tap, and counters too narrow for
@@ -395,14 +405,10 @@ circuit was simulated for it.
      - Blocks Q tuning
      - Belongs to the Q-tuning work, which parameterises lag, length and
        widths and splits the C1 and C2 codes.
-     - Not built yet. Q tuning stands in ``signoff/pending`` as later work.
+     - Not built. Q tuning stands in ``signoff/pending``.
    * - R30
-     - Documents quoted figures that no run supports (the sweep's misses at
-       RC 0.68, -2.38 % for fine with chop low, 15 mV figures from an option
-       that no longer exists, and a headline of 1 % everywhere beside a
-       crossing at -1.20 % and 1.33 % on the grid).
+     - Documents quoted figures that no run supports.
      - Figures no run supports
-     - Each figure is quoted from the table or run it names, and the
-       headline gives each figure as measured.
+     - Each figure is quoted from the table or run it names.
      - README and datasheet read against ``doc/model_sweep.csv`` and the CI
-       run of @@CICOMMIT@@ before landing.
+       run before landing.

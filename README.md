@@ -69,8 +69,8 @@ The project's own rows, from the same run:
 | cal_decisions, cal_decisions_mismatch, decisions against the strobed output | 0 | 0 | every run | met |
 | stim_skew, strobe clock to stimulus | 1 ns | 0.79 ns | ss_cold | met |
 | latch_recovery, outputs held at either rail | 5 us | 2.42 us | ss_cold | met |
-| hold_latch_noise, hold_latch_thd, latch resolved in the operating point | at least 1.5 V | 1.62 V | ss_cold | met |
-| core_f0_shift, extracted biquad2 against its schematic at code 26 | within 0.3 % | -0.001 % | tt | met |
+| cmp_resolution, input the comparator may decide against its sign (model bench) | 3 mV | @@RES@@ | every corner | met |
+| core_f0_shift, extracted biquad2 against its schematic, worst of codes 0, 26 and 63 | within 0.3 % | +0.41 % | tt, code 63 | open |
 
 `signoff/biquad2.toml` passes DRC in the kit's KLayout deck and in Magic's
 full rules, LVS, and the extraction in the same run, and its layout fault is
@@ -105,14 +105,28 @@ output (362 to 875 decisions a run).
 The plots are from the cal runs of the CI run, drawn by `make plots`.
 
 The model sweep over R and C (`make sweep`, `doc/model_sweep.csv`, model
-parameters at tt, commit 35db6ae) ends within 1 % in 137 of the 147 fine-mode
-calibrations with chop high inside +-15 % of R and C and offsets of 0 and
-+-10 mV, and within +1.33 % in all of them, against -3.14 % for the five-bit
-search at the same chip clock. The aim of 1 % on the model is missed. It was
-tried three ways (`doc/design_notes.rst`): the plain six-bit search first gave
-+1.51 %, X on the C1 bottom plates brought it to +1.33 %, and three finer
-estimates screened on the model did not narrow it. The datasheet compares the
-sweep with the reference paper.
+parameters at tt, run on commit 3ffac37 with the chip clock of 35db6ae) ends
+within 1 % in 137 of the 147 fine-mode calibrations with chop high inside
++-15 % of R and C and offsets of 0 and +-10 mV. Compared at the same offset,
+fine mode reaches +1.33 % with no offset and -1.10 % with +-10 mV, and the
+five-bit search with chop high -1.46 % and -3.14 %. The aim of 1 % on the
+model is missed. It was tried three ways (`doc/design_notes.rst`): the plain
+six-bit search first gave +1.51 %, X on the C1 bottom plates brought it to
++1.33 %, and three finer estimates screened on the model did not narrow it.
+The datasheet compares the sweep with the reference paper.
+
+A second round on the model, recorded in `doc/design_notes.rst` and not
+adopted, averaged the two chopped searches without a direction (the code
+nearest the mean of their interpolated crossings), chose the chip clock for
+fine mode at the model parameters of tt, ss_cold and ff_hot with offsets of
+0 and +-10 mV, and drew metal1 strips on X under the plate tracks of two C1
+bits. On the model it reached 1.25 % at worst over the three corners, the
+best figure so far, and three further estimates did not bring it within
+1 %. On transistors, at its clock of 10.5571 MHz, it calibrated ss_cold to
+-1.54 % (code 8, where the model put code 7), outside the project's 1 % row
+that the landed design meets, so the product keeps the landed layout, clock
+and average. The model reads the crossing a code apart from the transistors
+at ss_cold and ff_hot, and it carries no delay from strobe to stimulus.
 
 The shape bench simulates the extracted biquad2 beside its schematic with
 whole fixed parts, on one source (tt, CI run):
@@ -125,6 +139,13 @@ whole fixed parts, on one source (tt, CI run):
 
 The MIM corners move the arrays and not the wiring that the fixed parts
 count, so the row holds the typical corner only.
+
+The row core_f0_shift judges the largest of the three shifts, so it no
+longer reads only the code where the wiring was fitted, and it stands open at
++0.41 % (code 63). Metal1 strips on X under the plate tracks of C1 bits 4
+and 5 bring the three codes to +0.27, -0.01 and +0.06 % (second of three
+attempts, `doc/design_notes.rst`), but they left the product with the
+candidate calibration above.
 
 The noise row is open after three recorded attempts (`doc/noise`): the
 specified resistors with ideal amplifiers leave 179 to 218 uVrms over the band
@@ -186,8 +207,10 @@ project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 plots (`make plots`, `make sweep`) also need matplotlib, which CI does not
 install.
 
-To calibrate the channel at the typical corner and print the code and the
-cutoff:
+To calibrate the channel once in the default mode at the typical corner and
+print the code, `oor` and the cutoff error (it draws and extracts biquad2 and
+builds the controller first, then simulates one calibration on transistors,
+about 31 CPU minutes on the machine of 2026-12-23):
 
     make cal
 
@@ -213,6 +236,7 @@ recorded here and in the datasheet:
 | target | what it runs |
 |---|---|
 | `make crossings` | every bench at the crossings of the specification's ranges (`benches/crossings.toml`) |
+| `make refcal` | the calibration at tight solver settings beside CI's settings, compared estimate by estimate (`benches/refcal.toml`) |
 | `make cap-corners` | the ac bench with only the MIM capacitors at their corners |
 | `make chip-clock` | the model bench at tt, then the chip clock of both modes (`benches/chip_clock.inc`) |
 | `make cases` | the model's decision tables for the controller testbench (`tests/cases/ctrl_model_*.txt`) |
@@ -237,7 +261,12 @@ That keeps the far end of the trim range (85 C with high R and C) off code 0
 and `oor`. Every sum is over one period, so it is odd and the assumed -1 never
 ties.
 
-`fine` and `chop` are sampled at the start of each calibration.
+`fine` and `chop` are sampled at the start of each calibration. Release
+`rst_n` at least 2 us after the supplies and `ibias` have reached their
+values, with `clk` running: the first estimate decides the top bit, and the
+search cannot undo it. The cal bench ramps the supplies over 1 us and
+releases `rst_n` exactly 2 us later at every corner (`startup_wait` in
+`benches/cal.sp`).
 
 | `fine` | `chop` | search | estimates | chips | time at 10.59 MHz |
 |---|---|---|---|---|---|

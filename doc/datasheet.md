@@ -80,6 +80,7 @@ Controller (`baton_ctrl`):
 | temperature | -20 | 27 | 85 | C |
 | bias current | | 20 | | uA |
 | chip clock | | 10.5906 | | MHz |
+| wait from supplies and bias to the release of `rst_n` | 2 | | | us |
 | input common mode | | VDD/2 | | |
 | source resistance, per side | | 100 | | Ohm |
 | load, per side, beside the comparator | | 2 | | pF |
@@ -110,8 +111,13 @@ offset of the filter and the comparator to first order.
 
 To calibrate:
 
-1. Power the channel, apply `ibias` and start `clk`.
-2. Release `rst_n` (or raise `start`) with `chop` and `fine` high.
+1. Power the channel, apply `ibias` and start `clk`, holding `rst_n` low.
+2. Release `rst_n` at least 2 us after `vdda`, `vddd` and `ibias` have
+   reached their values (or raise `start` later), with `chop` and `fine`
+   high. The first estimate decides the top bit, and the search cannot undo
+   it, so the channel must have settled by then. The cal bench ramps the
+   supplies over 1 us and releases `rst_n` exactly 2 us later at every
+   corner.
 3. Wait for `done`, 876 chips or 82.7 us. Keep `clk` running until then.
 4. Read `oor`. When it is high the RC product lies at or beyond an end of the
    trim range and the cutoff may miss its limit.
@@ -162,8 +168,8 @@ codes that a row names. The cal bench runs fine mode with chop high.
 | cal_decisions, strobed decisions against the output, runs and samples | 0 | | 0 | | | extracted biquad2, cal bench |
 | stim_skew, strobe clock to stimulus | at most 1 | 0.38 | 0.48 | 0.79 | ns | extracted biquad2, cal bench |
 | latch_recovery, outputs held at either rail | at most 5 | 0.21 | 1.09 | 2.42 | us | extracted biquad2, recover bench |
-| hold_latch_noise and hold_latch_thd, split in the operating point | at least 1.5 | 1.62 | 1.80 | 1.98 | V | extracted biquad2, noise and thd benches |
-| core_f0_shift, extracted biquad2 against its schematic, code 26 | -0.3 to 0.3 | | -0.001 | | % | extracted biquad2, shape bench |
+| cmp_resolution, input the comparator may decide against its sign | at most 3 | @@RESMIN@@ | @@RESTYP@@ | @@RESMAX@@ | mV | schematic comparator, model bench |
+| core_f0_shift, extracted biquad2 against its schematic, worst of codes 0, 26 and 63 (open) | -0.3 to 0.3 | | +0.41 | | % | extracted biquad2, shape bench |
 
 The pm_extracted row of `signoff/biquad2.toml` holds the second biquad's
 amplifier alone on its extracted core (72.0 deg worst, ss_cold at code 0),
@@ -252,19 +258,22 @@ that 35db6ae commits). Inside +-15 % of R and C:
 | five bits, chop low | 365 | 147 | 55 | -3.32 % | R -15 %, C +5 %, -10 mV, code 38 |
 
 All 588 calibrations inside +-15 % end in range within 5 %. The 45 of the
-972 that miss 5 % or end out of range lie at the +-20 % edges, where the RC
-product of 0.64 or 1.44 leaves the trim range of 0.70 to 1.44, and the worst
-of them is +8.26 % at R -20 %, C -20 % (code 62 and `oor`, five bits, chop
-low). Fine mode with chop high misses 1 % in 10 of its 147 calibrations,
+972 that end with `oor` lie at the +-20 % edges, outside the trim range of
+0.70 to 1.44: 12 at RC 0.64 and 11 at RC 1.44, and 22 at RC 0.68, where the
+result is the top code and the error is +1.15 to +1.98 %. The worst of them
+is +8.26 % at R -20 %, C -20 % (code 62 and `oor`, five bits, chop low).
+Over the whole grid, the in-range worst of fine mode with chop low is
+-3.75 % (R +20 %, C +20 %, -10 mV, code 1). Fine mode with chop high misses 1 % in 10 of its 147 calibrations,
 between +1.10 and +1.33 % at RC products of 1.21 to 1.32 with no offset, and
 at -1.10 % at RC 0.95 with +-10 mV.
 
 "Pseudo-random Sequence Based Tuning System for Continuous-time Filters"
 reports in section 4, Table II, a worst error of 2.79 % with five bits and
 the same with six over +-20 % of R and C from a behavioural model, "limited by
-the accuracy in the estimation of the cross-correlation function". Here the
-sixth bit halves the worst error with chop high, from -3.14 % to +1.33 %,
-because the chip clock is chosen on the model that carries the amplifiers'
+the accuracy in the estimation of the cross-correlation function". Here,
+compared at the same offset with chop high, the sixth bit takes the worst
+error from -1.46 to +1.33 % with no offset and from -3.14 to -1.10 % with
++-10 mV, at a chip clock chosen on the model that carries the amplifiers'
 finite bandwidth and the extracted core. The error band of fine mode still
 sits inside the five-bit band and shares its upper edge, because both
 searches return the first code past the sign change, and three finer
