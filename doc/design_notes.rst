@@ -829,3 +829,119 @@ candidate is not adopted: the product keeps the layout, the chip clock
 the history (merge commit d59c72f) with these runs. A clock chosen on the model can only hold 1 %
 on transistors once the model's crossing follows the transistors' at the
 corners (the skew first), or once the step is halved by a C1 half step.
+
+Cal bench solver settings against a reference
+---------------------------------------------
+
+The cal bench runs with ``set xtrtol=3``, ``option bypass=1`` and a 10 ns step
+limit, which were chosen on the decisions at tt, ss_cold and ff_hot (see the
+run time of the fine-mode cal bench above). At the hot crossing the search
+ends on R(5) of +1 and -1 at codes 2 to 4, where one flipped decision moves the
+code by a step (about 1.2 %), so the settings are now checked there and in the
+mismatch samples against a calibration at xtrtol 1, no bypass and a 5 ns step.
+
+The three settings are parameters of ``benches/cal.sp`` (``xtrtol``,
+``bypass`` and ``tmax``), with CI's values as defaults. You run the comparison
+with ``make refcal JOBS=3``. It calibrates at ss_cold, at the hot crossing
+(ss_cold at 85 C) and in mismatch samples 1 to ``REFCAL_SAMPLE`` at tt, at
+both settings, each ``signoff sim`` in its own folder under ``build/refcal``.
+``scripts/refcal_compare.py`` then compares each estimate's code and R(5), the
+final code and oor, and prints the cutoff error. It exits with 1 when a
+decision differs and with 2 when a run failed or lacks an estimate. signoff
+draws sample N with ``.option seed=N`` for N from 1 up, and takes
+``--samples`` of 0 or at least 2, so a single sample cannot be run alone. The
+target runs samples 1 to 3 to reach sample 3, which ended at -0.94 % in CI's
+draw.
+
+The table is from four of the ``signoff sim`` lines of ``make refcal`` at
+commit b6f94c4, whose layout, chip clock and controller are those of the
+landed design (extracted biquad2, fingers merged), run two and three at a
+time. Each pair gives the tight settings first, then CI's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Estimates that differ
+     - Final code
+     - oor
+     - f-3dB error
+     - First estimate
+   * - ss_cold
+     - none of 12
+     - 7 / 7
+     - 0 / 0
+     - -0.430 / -0.545 %
+     - agrees / agrees
+   * - ss_cold at 85 C (hot crossing)
+     - none of 12
+     - 3 / 3
+     - 0 / 0
+     - +0.293 / +0.194 %
+     - agrees / agrees
+
+The R(5) read at ss_cold are +21, +5, +1, -3, -1 and +1 at codes 32, 16, 8, 4,
+6 and 7 in both searches, and at the hot crossing +29, +11, +5, +1, -1 and +1
+at codes 32, 16, 8, 4, 2 and 3. The samples at tight settings were started
+but had not finished when this was written, so the mismatch sample is not in
+the table.
+
+At both points every estimate, the final code and oor agree, so CI's
+settings stay. At the same code CI's settings read the cutoff 0.10 to 0.12 %
+lower than the tight ones, which comes from the signal-mode window after the
+calibration, so a row within 0.1 % of its limit is closer than the bench can
+tell.
+
+The runs took these CPU minutes each (user time of ``signoff sim``). The
+machine ran up to seven other simulations on its eight cores at the time, and
+a CI-settings run took 33 minutes at ss_cold where the notes above give about
+10 at tt, so compare the ratio rather than the minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU minutes
+   * - ss_cold, CI's settings
+     - 33.7
+   * - ss_cold, tight settings
+     - 62.4
+   * - hot crossing, CI's settings
+     - 33.7
+   * - hot crossing, tight settings
+     - 57.5
+
+Comparator resolution and the decision margin
+---------------------------------------------
+
+The decision check of the cal bench (rows ``cal_decisions`` and
+``cal_decisions_mismatch``) skips strobes where the output is under 3 mV
+(``DECISION_MARGIN_V`` in ``benches/cal_post.py``), because the comparator may
+decide those either way. The model bench's comparator run strobes a ramp from
+-8 to +8 mV and back in 0.25 mV steps, one decision a chip, so each decision
+follows one of the other sign. The model bench now prints the largest input
+decided against its sign plus one ramp step as ``cmp_resolution_mv``, which
+bounds the offset and the memory of the previous decision together. The row
+``cmp_resolution`` holds it under 3 mV at every corner.
+
+In ``signoff sim signoff/baton_tune.toml model --corner tt,ss_cold,ff_hot
+--samples 0`` at commit b6f94c4 (extracted biquad2, 8.3 CPU minutes for the
+three corners) no decision went against the sign at any corner, so the figure
+is 0.25 mV, the ramp step, at tt, ss_cold and ff_hot. The threshold read
+0.0006 mV on the way up and 0.124 mV on the way down at tt. The row does not
+cover mismatch, where the comparator's own offset adds to the figure, as it
+did in sample 3 of an earlier CI draw (see the cal bench run time on the
+extracted core above).
+
+Start-up wait of the cal bench
+------------------------------
+
+The cal bench ramps the supplies and the bias current over 1 us (``ramp``)
+and releases ``rst_n`` after ``startup_wait``, 2 us, at every corner. The
+first estimate decides the MSB of the search, and the search cannot undo it,
+so the runs above also check that it decides as a settled channel would.
+With ``chop`` high the second search estimates code 32 again on the
+complemented sequence, and where the result lies four codes or more from 32
+the two R(5) must have the same sign. The last column of the table gives that
+check at both settings. The datasheet's wait is the bench's 2 us, which no
+shorter wait has been tried against.
