@@ -945,3 +945,15 @@ complemented sequence, and where the result lies four codes or more from 32
 the two R(5) must have the same sign. The last column of the table gives that
 check at both settings. The datasheet's wait is the bench's 2 us, which no
 shorter wait has been tried against.
+
+Cal run time on the machine of 2026-12-23
+-----------------------------------------
+
+One fine-mode cal run at tt took 31 CPU minutes on the machine of
+2026-12-23 (an 8-core 2.0 GHz Xeon, commit 82d44fe, whose simulation is
+that of commit d030a17, with three other simulations beside it), and gave
+the same code and cutoff (24, +0.33 %) as the run of d030a17, which took
+8.9. A CI-settings run at ss_cold took 33.7 CPU minutes in ``make refcal``.
+The cal bench's time-out was 40 minutes, which a cal run on this machine
+nears when every core is busy, so it is now 120 minutes. The run time of the
+whole CI on this machine is in the README.
