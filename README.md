@@ -29,8 +29,8 @@ specification's five-bit search with the lowest bit held at 0.
 
 The datasheet (`doc/datasheet.md`) holds every row with its minimum, typical
 and maximum over the corners. Every figure below comes from one `.ci/run` in a
-fresh clone at commit d030a17 on 2026-12-23 (the CI run), timed under
-`taskset -c 0,1`, unless it names another run. biquad2 is simulated from its
+fresh clone at commit 024dbf3 on 2026-12-23 (the CI run), run on all eight
+cores of the machine, unless it names another run. biquad2 is simulated from its
 extracted layout (capacitance only, parallel fingers merged) in every bench,
 and every other block from its schematic. The cal bench runs fine mode with
 chop high, the product's default. Rows marked open stand in
@@ -38,10 +38,10 @@ chop high, the product's default. Rows marked open stand in
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| cal_tt, cutoff error after calibration | within 5 % | +0.33 % | tt | met |
-| cal, cutoff error after calibration | within 5 % | -0.57 % | ss_cold | met |
-| cal_mismatch, 4 samples | within 5 % | -0.94 % | tt sample 3 | met |
-| cal_stretch (stretch) | within 3 % | -0.57 % | ss_cold | met |
+| cal_tt, cutoff error after calibration | within 5 % | +0.35 % | tt | met |
+| cal, cutoff error after calibration | within 5 % | -0.54 % | ss_cold | met |
+| cal_mismatch, 4 samples | within 5 % | -0.98 % | tt sample 3 | met |
+| cal_stretch (stretch) | within 3 % | -0.54 % | ss_cold | met |
 | power, calibration and signal mode | 6.5 mW | 4.09 mW | tt | met |
 | gain, passband DC gain | within 0.5 dB | -0.17 dB | ss_cold | met |
 | noise, 10 kHz to 2.11 MHz, estimated from .noise | 150 uV | 211.2 uV | ff_hot | open, out of reach |
@@ -61,38 +61,38 @@ The project's own rows, from the same run:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| cal_fine, fine mode at every corner | within 1 % | -0.57 % | ss_cold | met |
-| cal_fine_mismatch, 4 samples | within 1 % | -0.94 % | tt sample 3 | met |
-| cal_fine_hot_crossing (stretch), ss at 1.62 V and 85 C, high R and C | within 1 % | +0.27 % | code 3 | met |
-| cal_hot_crossing, the same case | within 5 % | +0.27 % | code 3 | met |
-| cal_five_bit, five estimates with fine and chop low | within 5 % | +0.35 % | tt | met |
+| cal_fine, fine mode at every corner | within 1 % | -0.54 % | ss_cold | met |
+| cal_fine_mismatch, 4 samples | within 1 % | -0.98 % | tt sample 3 | met |
+| cal_fine_hot_crossing (stretch), ss at 1.62 V and 85 C, high R and C | within 1 % | @@HCERR@@ | code @@HCCODE@@ | met |
+| cal_hot_crossing, the same case | within 5 % | @@HCERR@@ | code @@HCCODE@@ | met |
+| cal_five_bit, five estimates with fine and chop low | within 5 % | @@FBERR@@ | tt | met |
 | cal_decisions, cal_decisions_mismatch, decisions against the strobed output | 0 | 0 | every run | met |
 | stim_skew, strobe clock to stimulus | 1 ns | 0.79 ns | ss_cold | met |
 | latch_recovery, outputs held at either rail | 5 us | 2.42 us | ss_cold | met |
-| cmp_resolution, input the comparator may decide against its sign (model bench) | 3 mV | @@RES@@ | every corner | met |
+| cmp_resolution, input the comparator may decide against its sign (model bench) | 3 mV | 0.25 mV | every corner | met |
 | core_f0_shift, extracted biquad2 against its schematic, worst of codes 0, 26 and 63 | within 0.3 % | +0.41 % | tt, code 63 | open |
 
 `signoff/biquad2.toml` passes DRC in the kit's KLayout deck and in Magic's
 full rules, LVS, and the extraction in the same run, and its layout fault is
 caught by LVS. The three planted faults of `signoff/baton_tune.toml` (a
 circuit fault on the gain row, a connection fault on model_f0 and a logic
-fault on the controller bench) are caught. A `signoff run --release` of both
-configurations at the same commit ends in SIGNOFF PASS for biquad2 and OPEN
-for the channel on the noise row alone, which its three records
-(`doc/noise`) let stand.
+fault on the controller bench) are caught. The channel's run ends OPEN on the
+rows that stand in `signoff/pending`: noise, which its three records
+(`doc/noise`) let stand, and core_f0_shift. No `signoff run --release` was
+made at this commit.
 
 The calibration at each corner, from the same run (cal bench, fine mode):
 
 | corner | code | f-3dB | error | busy power | signal power | skew |
 |---|---|---|---|---|---|---|
-| tt | 24 | 2.1170 MHz | +0.33 % | 4.09 mW | 3.79 mW | 0.48 ns |
-| ss_cold | 7 | 2.0979 MHz | -0.57 % | 3.33 mW | 3.11 mW | 0.79 ns |
-| ff_hot | 49 | 2.1114 MHz | +0.07 % | 4.97 mW | 4.56 mW | 0.38 ns |
-| ss_cold at 85 C | 3 | 2.1156 MHz | +0.27 % | 3.74 mW | 3.54 mW | 0.75 ns |
+| tt | 24 | 2.1173 MHz | +0.35 % | 4.09 mW | 3.79 mW | 0.48 ns |
+| ss_cold | 7 | 2.0985 MHz | -0.54 % | 3.33 mW | 3.11 mW | 0.79 ns |
+| ff_hot | 49 | 2.1112 MHz | +0.06 % | 4.97 mW | 4.56 mW | 0.38 ns |
+| ss_cold at 85 C | @@HCCODE@@ | @@HCF@@ | @@HCERR@@ | @@HCPB@@ | @@HCPS@@ | @@HCSK@@ |
 
 The four mismatch samples at tt, with output offsets of -2.0, -0.4, -3.9 and
-+4.8 mV, calibrate to codes 25, 25, 25 and 24 (-0.83, -0.85, -0.94 and
-+0.25 %). The five-bit search at tt ends at code 24 (+0.35 %). The model of
++4.8 mV, calibrate to codes 25, 25, 25 and 24 (-0.78, -0.81, -0.98 and
++0.23 %). The five-bit search at tt ends at code @@FBCODE@@ (@@FBERR@@). The model of
 the channel, calibrated with the controller at the same corners, ends in fine
 mode at the same codes as the cal bench, 24, 7 and 49. Every strobed decision
 of every cal run with more than 3 mV at the comparator follows the sign of the
@@ -102,7 +102,9 @@ output (362 to 875 decisions a run).
 
 ![multi-tone response after the calibration](doc/cal_response.png)
 
-The plots are from the cal runs of the CI run, drawn by `make plots`.
+The plots are from the cal runs of the CI run of commit d030a17, drawn by
+`make plots`. They were not drawn again, since this design calibrates to the
+same codes.
 
 The model sweep over R and C (`make sweep`, `doc/model_sweep.csv`, model
 parameters at tt, run on commit 3ffac37 with the chip clock of 35db6ae) ends

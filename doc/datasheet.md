@@ -128,7 +128,7 @@ at any time, and the signal path is disconnected while `busy` is high.
 ## Characteristics
 
 Every figure in this section comes from one `.ci/run` in a fresh clone at
-commit d030a17 on 2026-12-23 (the CI run), unless a table names another run.
+commit 024dbf3 on 2026-12-23 (the CI run), unless a table names another run.
 biquad2 is simulated from its extracted layout (Magic's netlist, capacitance
 only, parallel fingers merged), and every other block from its schematic with
 junction areas and estimated wire loads. The model rows come from the
@@ -139,10 +139,10 @@ codes that a row names. The cal bench runs fine mode with chop high.
 
 | row | limit | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| cal_tt, cutoff error after calibration | -5 to 5 | | +0.33 | | % | extracted biquad2, cal bench |
-| cal, cutoff error after calibration | -5 to 5 | -0.57 | +0.33 | +0.33 | % | extracted biquad2, cal bench |
-| cal_mismatch, 4 samples at tt | -5 to 5 | -0.94 | | +0.25 | % | extracted biquad2, cal bench |
-| cal_stretch (stretch) | -3 to 3 | -0.57 | +0.33 | +0.33 | % | extracted biquad2, cal bench |
+| cal_tt, cutoff error after calibration | -5 to 5 | | +0.35 | | % | extracted biquad2, cal bench |
+| cal, cutoff error after calibration | -5 to 5 | -0.54 | +0.35 | +0.35 | % | extracted biquad2, cal bench |
+| cal_mismatch, 4 samples at tt | -5 to 5 | -0.98 | | +0.23 | % | extracted biquad2, cal bench |
+| cal_stretch (stretch) | -3 to 3 | -0.54 | +0.35 | +0.35 | % | extracted biquad2, cal bench |
 | power, calibration (larger mode) | at most 6.5 | | 4.09 | | mW | extracted biquad2, cal bench |
 | gain, passband DC gain | -0.5 to 0.5 | -0.17 | -0.11 | -0.11 | dB | extracted biquad2, ac bench |
 | noise, 10 kHz to 2.11 MHz, estimated from .noise | at most 150 | 197.4 | 205.6 | 211.2 | uVrms | extracted biquad2, noise bench |
@@ -160,15 +160,15 @@ codes that a row names. The cal bench runs fine mode with chop high.
 | flow_hold_slow, 5 % derate | at least 0 | | 0.324 | | ns | OpenROAD flow, ss_n40C_1v60 |
 | flow_setup_fast, 5 % derate | at least 0 | | 29.63 | | ns | OpenROAD flow, ff_n40C_1v95 |
 | flow_hold_fast, 5 % derate | at least 0 | | 0.118 | | ns | OpenROAD flow, ff_n40C_1v95 |
-| cal_fine, fine mode, every corner | -1 to 1 | -0.57 | +0.33 | +0.33 | % | extracted biquad2, cal bench |
-| cal_fine_mismatch, 4 samples at tt | -1 to 1 | -0.94 | | +0.25 | % | extracted biquad2, cal bench |
-| cal_fine_hot_crossing (stretch), ss, 1.62 V, 85 C, high R and C | -1 to 1 | | +0.27 | | % | extracted biquad2, cal bench |
-| cal_hot_crossing, the same case | -5 to 5 | | +0.27 | | % | extracted biquad2, cal bench |
-| cal_five_bit, fine and chop low | -5 to 5 | | +0.35 | | % | extracted biquad2, cal bench |
+| cal_fine, fine mode, every corner | -1 to 1 | -0.54 | +0.35 | +0.35 | % | extracted biquad2, cal bench |
+| cal_fine_mismatch, 4 samples at tt | -1 to 1 | -0.98 | | +0.23 | % | extracted biquad2, cal bench |
+| cal_fine_hot_crossing (stretch), ss, 1.62 V, 85 C, high R and C | -1 to 1 | | @@HCERR@@ | | % | extracted biquad2, cal bench |
+| cal_hot_crossing, the same case | -5 to 5 | | @@HCERR@@ | | % | extracted biquad2, cal bench |
+| cal_five_bit, fine and chop low | -5 to 5 | | @@FBERR@@ | | % | extracted biquad2, cal bench |
 | cal_decisions, strobed decisions against the output, runs and samples | 0 | | 0 | | | extracted biquad2, cal bench |
 | stim_skew, strobe clock to stimulus | at most 1 | 0.38 | 0.48 | 0.79 | ns | extracted biquad2, cal bench |
 | latch_recovery, outputs held at either rail | at most 5 | 0.21 | 1.09 | 2.42 | us | extracted biquad2, recover bench |
-| cmp_resolution, input the comparator may decide against its sign | at most 3 | @@RESMIN@@ | @@RESTYP@@ | @@RESMAX@@ | mV | schematic comparator, model bench |
+| cmp_resolution, input the comparator may decide against its sign | at most 3 | 0.25 | 0.25 | 0.25 | mV | schematic comparator, model bench |
 | core_f0_shift, extracted biquad2 against its schematic, worst of codes 0, 26 and 63 (open) | -0.3 to 0.3 | | +0.41 | | % | extracted biquad2, shape bench |
 
 The pm_extracted row of `signoff/biquad2.toml` holds the second biquad's
@@ -181,9 +181,9 @@ The specified 20 kOhm resistors with ideal amplifiers leave 179 to 218 uVrms
 over the band, from -20 to 85 C, and three recorded attempts (as built, the
 cells swapped, a quieter second amplifier, `doc/noise`) did not bring it
 under the limit. The noise of this clocked circuit is an estimate from
-`.noise` with the channel in signal mode. A `signoff run --release` of both
-configurations at commit d030a17 ended in SIGNOFF PASS for biquad2 and OPEN
-for the channel on this row alone, which its three records let stand.
+`.noise` with the channel in signal mode. The row core_f0_shift is open as
+well (+0.41 % at code 63 against 0.3 %), see the layout section. No
+`signoff run --release` was made at commit 024dbf3.
 
 ### Calibration at each corner
 
@@ -191,15 +191,15 @@ From the cal bench of the CI run (extracted biquad2, fine mode, chop high):
 
 | corner | code | f-3dB | error | power, calibrating | power, signal mode | skew |
 |---|---|---|---|---|---|---|
-| tt | 24 | 2.1170 MHz | +0.33 % | 4.09 mW | 3.79 mW | 0.48 ns |
-| ss_cold | 7 | 2.0979 MHz | -0.57 % | 3.33 mW | 3.11 mW | 0.79 ns |
-| ff_hot | 49 | 2.1114 MHz | +0.07 % | 4.97 mW | 4.56 mW | 0.38 ns |
-| ss_cold at 85 C | 3 | 2.1156 MHz | +0.27 % | 3.74 mW | 3.54 mW | 0.75 ns |
+| tt | 24 | 2.1173 MHz | +0.35 % | 4.09 mW | 3.79 mW | 0.48 ns |
+| ss_cold | 7 | 2.0985 MHz | -0.54 % | 3.33 mW | 3.11 mW | 0.79 ns |
+| ff_hot | 49 | 2.1112 MHz | +0.06 % | 4.97 mW | 4.56 mW | 0.38 ns |
+| ss_cold at 85 C | @@HCCODE@@ | @@HCF@@ | @@HCERR@@ | @@HCPB@@ | @@HCPS@@ | @@HCSK@@ |
 
 The four mismatch samples at tt have output offsets of -2.0, -0.4, -3.9 and
-+4.8 mV and calibrate to codes 25, 25, 25 and 24 (-0.83, -0.85, -0.94 and
-+0.25 %). The five-bit search of five estimates (`fine` and `chop` low) ends
-at code 24 at tt, +0.35 %.
++4.8 mV and calibrate to codes 25, 25, 25 and 24 (-0.78, -0.81, -0.98 and
++0.23 %). The five-bit search of five estimates (`fine` and `chop` low) ends
+at code @@FBCODE@@ at tt, @@FBERR@@.
 
 ![response after calibration](cal_response.png)
 
@@ -207,7 +207,8 @@ at code 24 at tt, +0.35 %.
 
 ![output during the calibration at tt](cal_output.png)
 
-The three plots are drawn by `make plots` from the cal runs of the CI run.
+The three plots are drawn by `make plots` from the cal runs of the CI run of
+commit d030a17, which calibrated to the same codes.
 
 ### Crossings
 
@@ -303,3 +304,10 @@ The biquad2 core is 171.5 by 656.2 um (112,550 um2). It has one vertical
 mirror axis, and its four arrays form one common-centroid block with a ring of
 dummy elements. In every C1 element X is the met3 bottom plate. `make layout`
 writes it to `build/gds/biquad2.gds`.
+
+Against its schematic with whole fixed parts, the extracted core moves f0 by
+-0.24, -0.00 and +0.41 % at codes 0, 26 and 63 (shape bench, tt, CI run).
+The row core_f0_shift holds the largest of the three within 0.3 % and is open
+at code 63. Metal1 strips on X under the plate tracks of C1 bits 4 and 5
+bring the three codes within 0.27 %, and are recorded in
+`doc/design_notes.rst` (plate tracks over X) but not drawn in this core.
