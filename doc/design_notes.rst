@@ -879,15 +879,40 @@ time. Each pair gives the tight settings first, then CI's.
      - 0 / 0
      - +0.293 / +0.194 %
      - agrees / agrees
+   * - tt, mismatch sample 1
+     - estimates 3 to 6: R(5) at code 24 is -1 at tight settings and +1 at
+       CI's, and the first search then runs on below code 24
+     - 25 / 25
+     - 0 / 0
+     - -0.663 / -0.778 %
+     - agrees / agrees
+   * - tt, mismatch sample 2
+     - none of 12
+     - 25 / 25
+     - 0 / 0
+     - -0.682 / -0.812 %
+     - agrees / agrees
+   * - tt, mismatch sample 3
+     - none of 12
+     - 25 / 25
+     - 0 / 0
+     - -0.815 / -0.983 %
+     - agrees / agrees
 
 The R(5) read at ss_cold are +21, +5, +1, -3, -1 and +1 at codes 32, 16, 8, 4,
 6 and 7 in both searches, and at the hot crossing +29, +11, +5, +1, -1 and +1
-at codes 32, 16, 8, 4, 2 and 3. The samples at tight settings were started
-but had not finished when this was written, so the mismatch sample is not in
-the table.
+at codes 32, 16, 8, 4, 2 and 3. The samples at tight settings are compared
+with the samples of the CI run of commit 024dbf3, whose simulation is the
+same, in place of the target's own run at CI's settings.
 
-At both points every estimate, the final code and oor agree, so CI's
-settings stay. At the same code CI's settings read the cutoff 0.10 to 0.12 %
+At ss_cold, at the hot crossing and in samples 2 and 3 every estimate, the
+final code and oor agree. In sample 1 one decision at code 24 differs (the
+output there lies within the 3 mV that the decision check leaves out), the
+first search ends at code 24 in place of 25, and the average still gives
+code 25. A speed setting therefore does move an estimate, and the CI settings
+must be tightened until none does. That was not done here: a run at tight
+settings costs 57 to 62 CPU minutes against 34 at CI's on this machine, and
+the cheapest setting that agrees in sample 1 was not searched. At the same code CI's settings read the cutoff 0.10 to 0.12 %
 lower than the tight ones, which comes from the signal-mode window after the
 calibration, so a row within 0.1 % of its limit is closer than the bench can
 tell.
@@ -910,6 +935,8 @@ a CI-settings run took 33 minutes at ss_cold where the notes above give about
      - 33.7
    * - hot crossing, tight settings
      - 57.5
+   * - samples 1 to 3, tight settings
+     - 60.5 each (181.6 together)
 
 Comparator resolution and the decision margin
 ---------------------------------------------

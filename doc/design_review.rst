@@ -366,8 +366,11 @@ circuit was simulated for it.
        is held above the comparator's measured resolution by the row
        ``cmp_resolution``.
      - ``make refcal`` on the landed design (``doc/design_notes.rst``, cal
-       bench solver settings against a reference); row ``cmp_resolution``
-       in every CI run.
+       bench solver settings against a reference): ss_cold, the hot crossing
+       and samples 2 and 3 agree in every estimate; in sample 1 one decision
+       at code 24 differs and the final code agrees. Open: the CI settings
+       are not tightened yet (``signoff/pending``). Row ``cmp_resolution``
+       in every CI run (0.25 mV).
    * - R26
      - core_f0_shift judged only code 26 at tt, where the wiring in the fixed
        parts was fitted, so it could not fail; codes 0 and 63 read -0.24 and

@@ -65,7 +65,7 @@ The project's own rows, from the same run:
 | cal_fine_mismatch, 4 samples | within 1 % | -0.98 % | tt sample 3 | met |
 | cal_fine_hot_crossing (stretch), ss at 1.62 V and 85 C, high R and C | within 1 % | @@HCERR@@ | code @@HCCODE@@ | met |
 | cal_hot_crossing, the same case | within 5 % | @@HCERR@@ | code @@HCCODE@@ | met |
-| cal_five_bit, five estimates with fine and chop low | within 5 % | @@FBERR@@ | tt | met |
+| cal_five_bit, five estimates with fine and chop low | within 5 % | +0.36 % | tt | met |
 | cal_decisions, cal_decisions_mismatch, decisions against the strobed output | 0 | 0 | every run | met |
 | stim_skew, strobe clock to stimulus | 1 ns | 0.79 ns | ss_cold | met |
 | latch_recovery, outputs held at either rail | 5 us | 2.42 us | ss_cold | met |
@@ -92,7 +92,7 @@ The calibration at each corner, from the same run (cal bench, fine mode):
 
 The four mismatch samples at tt, with output offsets of -2.0, -0.4, -3.9 and
 +4.8 mV, calibrate to codes 25, 25, 25 and 24 (-0.78, -0.81, -0.98 and
-+0.23 %). The five-bit search at tt ends at code @@FBCODE@@ (@@FBERR@@). The model of
++0.23 %). The five-bit search at tt ends at code 24 (+0.36 %). The model of
 the channel, calibrated with the controller at the same corners, ends in fine
 mode at the same codes as the cal bench, 24, 7 and 49. Every strobed decision
 of every cal run with more than 3 mV at the comparator follows the sign of the

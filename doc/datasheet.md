@@ -164,7 +164,7 @@ codes that a row names. The cal bench runs fine mode with chop high.
 | cal_fine_mismatch, 4 samples at tt | -1 to 1 | -0.98 | | +0.23 | % | extracted biquad2, cal bench |
 | cal_fine_hot_crossing (stretch), ss, 1.62 V, 85 C, high R and C | -1 to 1 | | @@HCERR@@ | | % | extracted biquad2, cal bench |
 | cal_hot_crossing, the same case | -5 to 5 | | @@HCERR@@ | | % | extracted biquad2, cal bench |
-| cal_five_bit, fine and chop low | -5 to 5 | | @@FBERR@@ | | % | extracted biquad2, cal bench |
+| cal_five_bit, fine and chop low | -5 to 5 | | +0.36 | | % | extracted biquad2, cal bench |
 | cal_decisions, strobed decisions against the output, runs and samples | 0 | | 0 | | | extracted biquad2, cal bench |
 | stim_skew, strobe clock to stimulus | at most 1 | 0.38 | 0.48 | 0.79 | ns | extracted biquad2, cal bench |
 | latch_recovery, outputs held at either rail | at most 5 | 0.21 | 1.09 | 2.42 | us | extracted biquad2, recover bench |
@@ -199,7 +199,7 @@ From the cal bench of the CI run (extracted biquad2, fine mode, chop high):
 The four mismatch samples at tt have output offsets of -2.0, -0.4, -3.9 and
 +4.8 mV and calibrate to codes 25, 25, 25 and 24 (-0.78, -0.81, -0.98 and
 +0.23 %). The five-bit search of five estimates (`fine` and `chop` low) ends
-at code @@FBCODE@@ at tt, @@FBERR@@.
+at code 24 at tt, +0.36 %.
 
 ![response after calibration](cal_response.png)
 
