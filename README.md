@@ -96,7 +96,13 @@ The four mismatch samples at tt, with output offsets of -2.0, -0.4, -3.9 and
 the channel, calibrated with the controller at the same corners, ends in fine
 mode at the same codes as the cal bench, 24, 7 and 49. Every strobed decision
 of every cal run with more than 3 mV at the comparator follows the sign of the
-output (362 to 875 decisions a run).
+output (362 to 875 decisions a run). The comparator's resolution, the largest input
+it decides against its sign plus one ramp step, is 0.25 mV at every corner
+(model bench, row cmp_resolution). `make refcal` repeats the calibration at
+tight solver settings (xtrtol 1, no bypass, 5 ns step): at ss_cold, at the
+hot crossing and in samples 2 and 3 every estimate agrees with CI's
+settings, and in sample 1 one decision at code 24 differs while the final
+code agrees (`doc/design_notes.rst`), so the settings stand pending.
 
 ![output during the calibration](doc/cal_output.png)
 
