@@ -269,7 +269,10 @@ IP was run for it.
        minutes of wall time and 96.7 CPU minutes (README). The cal bench runs
        at a trtol of 3 and a 10 ns step limit, with every strobed decision
        checked (rows ``cal_decisions``), and the five-bit row runs the
-       search of five estimates.
+       search of five estimates. At commit 024dbf3, with the same simulations, the
+       run took 318.2 CPU minutes on the slower machine of that day (a cal
+       run 31 CPU minutes against 8.9), so the budget stands open in
+       ``signoff/pending``.
    * - R20
      - Planted faults in a netlist stop being simulated once its cell has a
        layout key, and split code buses stop the channel patch from applying.

@@ -63,8 +63,8 @@ The project's own rows, from the same run:
 |---|---|---|---|---|
 | cal_fine, fine mode at every corner | within 1 % | -0.54 % | ss_cold | met |
 | cal_fine_mismatch, 4 samples | within 1 % | -0.98 % | tt sample 3 | met |
-| cal_fine_hot_crossing (stretch), ss at 1.62 V and 85 C, high R and C | within 1 % | @@HCERR@@ | code @@HCCODE@@ | met |
-| cal_hot_crossing, the same case | within 5 % | @@HCERR@@ | code @@HCCODE@@ | met |
+| cal_fine_hot_crossing (stretch), ss at 1.62 V and 85 C, high R and C | within 1 % | +0.19 % | code 3 | met |
+| cal_hot_crossing, the same case | within 5 % | +0.19 % | code 3 | met |
 | cal_five_bit, five estimates with fine and chop low | within 5 % | +0.36 % | tt | met |
 | cal_decisions, cal_decisions_mismatch, decisions against the strobed output | 0 | 0 | every run | met |
 | stim_skew, strobe clock to stimulus | 1 ns | 0.79 ns | ss_cold | met |
@@ -88,7 +88,7 @@ The calibration at each corner, from the same run (cal bench, fine mode):
 | tt | 24 | 2.1173 MHz | +0.35 % | 4.09 mW | 3.79 mW | 0.48 ns |
 | ss_cold | 7 | 2.0985 MHz | -0.54 % | 3.33 mW | 3.11 mW | 0.79 ns |
 | ff_hot | 49 | 2.1112 MHz | +0.06 % | 4.97 mW | 4.56 mW | 0.38 ns |
-| ss_cold at 85 C | @@HCCODE@@ | @@HCF@@ | @@HCERR@@ | @@HCPB@@ | @@HCPS@@ | @@HCSK@@ |
+| ss_cold at 85 C | 3 | 2.1141 MHz | +0.19 % | 3.74 mW | 3.53 mW | 0.75 ns |
 
 The four mismatch samples at tt, with output offsets of -2.0, -0.4, -3.9 and
 +4.8 mV, calibrate to codes 25, 25, 25 and 24 (-0.78, -0.81, -0.98 and
@@ -191,18 +191,21 @@ resistors, schematic biquad2 before it was drawn, five-bit arrays,
 
 ### Run time
 
-The CI run took 49.2 minutes of wall time and 96.7 minutes of CPU (5738 s
-user, 63 s system), measured with `/usr/bin/time` around
-`CI=true taskset -c 0,1 bash .ci/run` in a fresh clone with `shared/` beside
-it and nothing else running, within the 100 CPU minutes that CI is budgeted.
-The nine cal runs take 76 of them: eight fine-mode calibrations of 876 chips,
-about 8.9 CPU minutes each, and the five-bit search of 365 chips, 4.7. The
-cal bench runs with device bypass, a trtol of 3 and a 10 ns step limit, and
-checks every strobed decision against the output (`doc/design_notes.rst`,
-run time of the fine-mode cal bench). The first CI run of the six-bit
-channel, at commit 9dc026d with `make crossings` on the other cores, took
-105.3 CPU minutes before the five-bit row moved to five estimates and the thd
-bench to a 4 ns step.
+The CI run took 65.5 minutes of wall time and 318.2 minutes of CPU (18957 s
+user, 133 s system), measured with `/usr/bin/time` around `CI=true bash
+.ci/run` in a fresh clone with `shared/` beside it, on all eight cores of the
+machine of 2026-12-23 (a 2.0 GHz Xeon), with other simulations running
+beside it for part of the time. It was not timed under `taskset -c 0,1`,
+which would have taken about three hours here. That is over the 100 CPU
+minutes that CI is budgeted, and the budget stands open in
+`signoff/pending`. The simulations are those of the CI run of commit
+d030a17, which took 96.7 CPU minutes under `taskset -c 0,1` on the machine
+of that day. The same fine-mode cal run at tt costs 31 CPU minutes here
+against 8.9 there (`doc/design_notes.rst`, cal run time on the machine of
+2026-12-23), and the nine cal runs dominate both. The cal bench runs with
+device bypass, a trtol of 3 and a 10 ns step limit, and checks every strobed
+decision against the output (`doc/design_notes.rst`, run time of the
+fine-mode cal bench).
 
 ## Getting started
 

@@ -162,8 +162,8 @@ codes that a row names. The cal bench runs fine mode with chop high.
 | flow_hold_fast, 5 % derate | at least 0 | | 0.118 | | ns | OpenROAD flow, ff_n40C_1v95 |
 | cal_fine, fine mode, every corner | -1 to 1 | -0.54 | +0.35 | +0.35 | % | extracted biquad2, cal bench |
 | cal_fine_mismatch, 4 samples at tt | -1 to 1 | -0.98 | | +0.23 | % | extracted biquad2, cal bench |
-| cal_fine_hot_crossing (stretch), ss, 1.62 V, 85 C, high R and C | -1 to 1 | | @@HCERR@@ | | % | extracted biquad2, cal bench |
-| cal_hot_crossing, the same case | -5 to 5 | | @@HCERR@@ | | % | extracted biquad2, cal bench |
+| cal_fine_hot_crossing (stretch), ss, 1.62 V, 85 C, high R and C | -1 to 1 | | +0.19 | | % | extracted biquad2, cal bench |
+| cal_hot_crossing, the same case | -5 to 5 | | +0.19 | | % | extracted biquad2, cal bench |
 | cal_five_bit, fine and chop low | -5 to 5 | | +0.36 | | % | extracted biquad2, cal bench |
 | cal_decisions, strobed decisions against the output, runs and samples | 0 | | 0 | | | extracted biquad2, cal bench |
 | stim_skew, strobe clock to stimulus | at most 1 | 0.38 | 0.48 | 0.79 | ns | extracted biquad2, cal bench |
@@ -194,7 +194,7 @@ From the cal bench of the CI run (extracted biquad2, fine mode, chop high):
 | tt | 24 | 2.1173 MHz | +0.35 % | 4.09 mW | 3.79 mW | 0.48 ns |
 | ss_cold | 7 | 2.0985 MHz | -0.54 % | 3.33 mW | 3.11 mW | 0.79 ns |
 | ff_hot | 49 | 2.1112 MHz | +0.06 % | 4.97 mW | 4.56 mW | 0.38 ns |
-| ss_cold at 85 C | @@HCCODE@@ | @@HCF@@ | @@HCERR@@ | @@HCPB@@ | @@HCPS@@ | @@HCSK@@ |
+| ss_cold at 85 C | 3 | 2.1141 MHz | +0.19 % | 3.74 mW | 3.53 mW | 0.75 ns |
 
 The four mismatch samples at tt have output offsets of -2.0, -0.4, -3.9 and
 +4.8 mV and calibrate to codes 25, 25, 25 and 24 (-0.78, -0.81, -0.98 and
