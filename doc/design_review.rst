@@ -418,3 +418,9 @@ circuit was simulated for it.
      - Each figure is quoted from the table or run it names.
      - README and datasheet read against ``doc/model_sweep.csv`` and the CI
        run before landing.
+   * - R31
+     - A code found at one temperature is held as the die warms or cools;
+       the cutoff follows the RC product.
+     - Cutoff can leave its limit
+     - The datasheet says to repeat the calibration after temperature moves.
+     - None: documents only.

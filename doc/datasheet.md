@@ -122,8 +122,11 @@ To calibrate:
 4. Read `oor`. When it is high the RC product lies at or beyond an end of the
    trim range and the cutoff may miss its limit.
 
-The code holds until the next reset or start. The calibration can be repeated
-at any time, and the signal path is disconnected while `busy` is high.
+The code holds until the next reset or start and does not follow temperature
+or supply, so the cutoff moves with the RC product as the die warms or cools.
+Repeat the calibration (a rising `start`) after the temperature has moved. The
+calibration can be repeated at any time, and the signal path is disconnected
+while `busy` is high.
 
 ## Characteristics
 
