@@ -207,6 +207,13 @@ device bypass, a trtol of 3 and a 10 ns step limit, and checks every strobed
 decision against the output (`doc/design_notes.rst`, run time of the
 fine-mode cal bench).
 
+A later `.ci/run` at commit 2f3aefc, whose circuits, benches and settings
+are those of 024dbf3, took 23.8 minutes of wall time and 126.7 minutes of
+CPU (7511 s user, 89 s system), measured the same way on all eight cores of
+another machine (an AMD EPYC) with nothing else running. It gave the same
+verdicts and the same figures in every row printed, and was not timed under
+`taskset -c 0,1` either; the budget stays open.
+
 ## Getting started
 
 You need the tools of this machine: `ngspice` 45 with XSPICE `d_cosim`, Icarus
